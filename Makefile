@@ -22,3 +22,17 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/
 
 clean:
 	rm -rf build
+
+# Controller library for d_cosim
+cosim: build/cosim/acq_cosim.so
+
+build/cosim/acq_cosim.so: rtl/acq.sv rtl/acq_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -- vlnggen --top-module acq_cosim $(CURDIR)/rtl/acq.sv $(CURDIR)/rtl/acq_cosim.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@# vlnggen names the library after a .v source, and a .sv one leaves the name empty
+	@test -s build/cosim/.so || { echo "vlnggen built no library"; cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# Tests of the measurements and the controller
+test:
+	python3 -m pytest -q tests

@@ -1,0 +1,22 @@
+* uwb_rx top cell
+
+* Receiver with one supply pin a block group, for power shares
+.subckt uwb_rx_core rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_dyn vss
+
+* Bias and LNA
+xbias en vbn vbmix vdd_bias vss lna_bias
+xlna rfp rfn lnap lnan vbn en vdd_lna vss lna
+
+* Correlator and decision
+xmix lnap lnan tmpl rstb intp intn vbmix vdd_dyn vss mixint
+xlatch intp intn thp thn lclk q qb valid vdd_dyn vss latch
+
+* Template timing
+xline clk sel0 sel1 sel2 sel3 en tapout vdd_dyn vss dline
+xtmpl tapout tmpl done vdd_dyn vss tmplgen
+xseq clk done rstb lclk vdd_dyn vss seq
+.ends uwb_rx_core
+
+.subckt uwb_rx rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd vss
+xcore rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd vdd vdd vss uwb_rx_core
+.ends uwb_rx

@@ -1,0 +1,1 @@
+# uwb_rx benches and measurements

@@ -1,0 +1,66 @@
+# PRBS bench: fixed tap, 64 bits, and a single-pulse tap sweep
+
+import sys
+
+import numpy as np
+
+from . import measure, receiver, spice, stimulus
+from .waves import read_wrdata
+
+PRBS_BITS = 64
+WARM_UP = 2
+TAPS = 16
+
+
+def decision_run(setting, name, bits, select, delay):
+    """One run; the latch output and the integrator difference at each decision."""
+    tbit = receiver.BIT_PERIOD
+    vectors = ["v(clk)", "v(q)", receiver.LCLK, receiver.INTP, receiver.INTN]
+    body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), f"{tbit:g}")
+    body += select + receiver.transient(len(bits) * tbit, vectors, f"{name}.txt")
+    _, seconds = spice.run(setting, name, spice.deck(setting, name, body))
+    data = read_wrdata(setting.folder / f"{name}.txt", ["time"] + vectors)
+    _, at_fall = measure.bit_samples(data["time"], data["v(clk)"], {"v(q)": data["v(q)"]}, setting.vdd, len(bits))
+    levels = measure.decision_levels(data["time"], data[receiver.LCLK], data[receiver.INTP] - data[receiver.INTN],
+                                     setting.vdd, tbit, len(bits))
+    return at_fall["v(q)"], levels, seconds
+
+
+def main():
+    setting = spice.Setting()
+    aligned = receiver.bench_delay(setting)
+    seconds = aligned["seconds"]
+
+    # Sweep a single pulse over the taps, one tap a bit
+    sweep_taps = [0] * WARM_UP + list(range(TAPS))
+    _, sweep, spent = decision_run(setting, "sweep", [0] * WARM_UP + [1] * TAPS,
+                                   receiver.stepped_select(sweep_taps, receiver.BIT_PERIOD), aligned["delay"])
+    seconds += spent
+    sweep = sweep[WARM_UP:]
+    print("sweep mV by tap " + " ".join(f"{level * 1e3:.1f}" for level in sweep), flush=True)
+
+    # Decode the PRBS at the aligned tap
+    data_bits = stimulus.prbs7(PRBS_BITS, stimulus.PRBS_SEED)
+    decided, levels, spent = decision_run(setting, "prbs", [0] * WARM_UP + data_bits,
+                                          receiver.fixed_select(receiver.ALIGNED_TAP), aligned["delay"])
+    seconds += spent
+    decided, levels = decided[WARM_UP:], levels[WARM_UP:]
+    ones = levels[np.asarray(data_bits) == 1]
+    zeros = levels[np.asarray(data_bits) == 0]
+    print("sent    " + "".join(map(str, data_bits)))
+    print("decoded " + "".join(map(str, decided)))
+    print(f"bench_delay_ns = {aligned['delay'] * 1e9:.4f}")
+    print(f"bits_correct = {int(np.count_nonzero(decided == np.asarray(data_bits)))}")
+    print(f"one_level_mv = {ones.min() * 1e3:.2f}")
+    print(f"one_level_mean_mv = {ones.mean() * 1e3:.2f}")
+    print(f"zero_level_mv = {zeros.max() * 1e3:.2f}")
+    print(f"sweep_aligned_mv = {sweep.max() * 1e3:.2f}")
+    print(f"sweep_peak_tap = {int(np.argmax(sweep))}")
+    print(f"sweep_negative_mv = {sweep.min() * 1e3:.2f}")
+    print(f"template_width_ns = {aligned['width'] * 1e9:.3f}")
+    print(f"cpu_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

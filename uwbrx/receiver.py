@@ -1,0 +1,136 @@
+# Whole-receiver decks and the bench delay
+
+import numpy as np
+
+from . import spice, stimulus
+from .waves import crossings, read_wrdata
+
+BIT_PERIOD = 100e-9
+ALIGNED_TAP = 8
+RESET_BITS = 2
+
+# Lobe of lnap - lnan that must read as a one, by the sign chain of the top cell
+ONE_LOBE = -1
+
+# Nodes inside the receiver
+TMPL = "v(xdut.xcore.tmpl)"
+LNAP = "v(xdut.xcore.lnap)"
+LNAN = "v(xdut.xcore.lnan)"
+INTP = "v(xdut.xcore.intp)"
+INTN = "v(xdut.xcore.intn)"
+LCLK = "v(xdut.xcore.lclk)"
+
+
+def frame(stimulus_text, tbit):
+    """Supplies, timer, threshold, source network and the receiver."""
+    return f"""
+vsupply vdd 0 {{vdd}}
+xtimer en clk 0 timer tbit={tbit:g}
+xthreshold thp thn 0 threshold
+{stimulus_text}
+xlegp emfp rfp 0 rf_leg
+xlegn emfn rfn 0 rf_leg
+xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd 0 uwb_rx
+"""
+
+
+def fixed_select(tap):
+    """Select lines held at one tap, through kit buffers."""
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (tap >> bit) & 1 else "0"
+        lines.append(f"vsel{bit} sel{bit}_in 0 {level}")
+        lines.append(f"xbuf{bit} sel{bit} sel{bit}_in vdd 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+def stepped_select(taps, tbit, hold=2e-9):
+    """Select lines that take taps[i] in bit i, changing 2 ns after clk falls, through kit buffers."""
+    lines = []
+    for bit in range(4):
+        points = [(0.0, (taps[0] >> bit) & 1)]
+        for index in range(1, len(taps)):
+            change = (index - 1) * tbit + tbit / 2 + hold
+            points.append((change, points[-1][1]))
+            points.append((change + 100e-12, (taps[index] >> bit) & 1))
+        pairs = " ".join(f"{t:.4e} {{{level}*vdd}}" for t, level in points)
+        lines.append(f"vsel{bit} sel{bit}_in 0 pwl({pairs})")
+        lines.append(f"xbuf{bit} sel{bit} sel{bit}_in vdd 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+def controller(tbit, reset_bits=RESET_BITS):
+    """Acquisition controller in d_cosim, sampling at the fall of clk, driving sel through kit buffers."""
+    release = reset_bits * tbit
+    return f"""
+vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})
+xclkinv clkb clk vdd 0 sg13g2_inv_1
+aadc [q rst_n clkb] [d_rx d_rst d_clk] acq_in
+.model acq_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+aacq [d_rx d_rst d_clk] [d_locked d_tap3 d_tap2 d_tap1 d_tap0] null acq_model
+* The tap register changes 2 ns after the sampling edge, while the line is idle
+.model acq_model d_cosim simulation="{spice.COSIM}" delay=2n
+adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3_in sel2_in sel1_in sel0_in] acq_out
+.model acq_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
+xbuf0 sel0 sel0_in vdd 0 sg13g2_buf_1
+xbuf1 sel1 sel1_in vdd 0 sg13g2_buf_1
+xbuf2 sel2 sel2_in vdd 0 sg13g2_buf_1
+xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
+"""
+
+
+def transient(tstop, vectors, data_file):
+    """A transient with TMAX of 1 ns that writes the named vectors."""
+    saves = " ".join(vectors)
+    return f"""
+.save {saves}
+.tran 0.5n {tstop:.4e} 0 1n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} {saves}
+.endc
+"""
+
+
+def template_centre(setting, tap=ALIGNED_TAP, bits=3):
+    """Centre of the template at a tap, from the start of its bit (first short run)."""
+    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), f"{BIT_PERIOD:g}")
+    body += fixed_select(tap) + transient(bits * BIT_PERIOD, ["v(clk)", TMPL], "centre.txt")
+    _, seconds = spice.run(setting, "centre", spice.deck(setting, "template centre", body))
+    data = read_wrdata(setting.folder / "centre.txt", ["time", TMPL])
+    start = (bits - 1) * BIT_PERIOD
+    rises = crossings(data["time"], data[TMPL], setting.vdd / 2, +1)
+    falls = crossings(data["time"], data[TMPL], setting.vdd / 2, -1)
+    rise = rises[rises > start]
+    fall = falls[falls > start]
+    if not len(rise) or not len(fall) or fall[0] <= rise[0]:
+        raise spice.SimulationError("no template in the last bit of the centre run")
+    return (rise[0] + fall[0]) / 2 - start, fall[0] - rise[0], seconds
+
+
+def lobe_delay(setting, bits=3, placed=8e-9):
+    """Delay from a source pulse's centre to the one-lobe peak at the LNA outputs (second short run)."""
+    pattern = [0] * (bits - 1) + [1]
+    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), f"{BIT_PERIOD:g}")
+    body += fixed_select(ALIGNED_TAP) + transient(bits * BIT_PERIOD, [LNAP, LNAN], "lobe.txt")
+    _, seconds = spice.run(setting, "lobe", spice.deck(setting, "lobe delay", body))
+    data = read_wrdata(setting.folder / "lobe.txt", ["time", LNAP, LNAN])
+    start = (bits - 1) * BIT_PERIOD + placed
+    window = (data["time"] > start - 1e-9) & (data["time"] < start + 4e-9)
+    difference = ONE_LOBE * (data[LNAP] - data[LNAN])[window]
+    peak = data["time"][window][np.argmax(difference)]
+    other = -ONE_LOBE * (data[LNAP] - data[LNAN])[window]
+    return peak - start, difference.max(), other.max(), seconds
+
+
+def bench_delay(setting):
+    """Pulse centre in its bit that puts the one lobe at the centre of tap 8's template."""
+    centre, width, first = template_centre(setting)
+    lag, one_peak, other_peak, second = lobe_delay(setting)
+    delay = centre - lag
+    print(f"template centre {centre * 1e9:.3f} ns, width {width * 1e9:.3f} ns, lobe lag {lag * 1e9:.3f} ns, "
+          f"one lobe {one_peak * 1e3:.1f} mV against {other_peak * 1e3:.1f} mV", flush=True)
+    return {"delay": delay, "centre": centre, "width": width, "lag": lag, "one_peak": one_peak,
+            "other_peak": other_peak, "seconds": first + second}
