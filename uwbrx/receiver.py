@@ -21,8 +21,21 @@ INTN = "v(xdut.xcore.intn)"
 LCLK = "v(xdut.xcore.lclk)"
 
 
-def frame(stimulus_text, tbit):
-    """Supplies, timer, threshold, source network and the receiver."""
+def frame(stimulus_text, tbit, split=False):
+    """Supplies, timer, threshold, source network and the receiver.
+
+    With split, the receiver's block groups get supplies of their own, and its
+    inner nodes lose the xcore level.
+    """
+    if split:
+        receiver = """vlna vdd_lna 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vmix vdd_mix 0 {vdd}
+vdyn vdd_dyn 0 {vdd}
+vmixgnd vss_mix 0 0
+xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss_mix 0 uwb_rx_core"""
+    else:
+        receiver = "xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd 0 uwb_rx"
     return f"""
 vsupply vdd 0 {{vdd}}
 xtimer en clk 0 timer tbit={tbit:g}
@@ -30,7 +43,7 @@ xthreshold thp thn 0 threshold
 {stimulus_text}
 xlegp emfp rfp 0 rf_leg
 xlegn emfn rfn 0 rf_leg
-xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd 0 uwb_rx
+{receiver}
 """
 
 

@@ -1,0 +1,58 @@
+* uwb_rx off-state current
+.include ../spice/uwb_rx.spice
+.include parts/frontend.inc
+
+* Supplies, split by block group
+vsupply vdd 0 {vdd}
+vlna vdd_lna 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vmix vdd_mix 0 {vdd}
+vdyn vdd_dyn 0 {vdd}
+vmixgnd vss_mix 0 0
+
+* Timer at 1 Mb/s, quiet input, tap 8
+xtimer en clk 0 timer tbit=1u
+xthreshold thp thn 0 threshold
+vemfp emfp 0 0
+vemfn emfn 0 0
+xlegp emfp rfp 0 rf_leg
+xlegn emfn rfn 0 rf_leg
+vsel0 sel0_in 0 0
+vsel1 sel1_in 0 0
+vsel2 sel2_in 0 0
+vsel3 sel3_in 0 {vdd}
+xbuf0 sel0 sel0_in vdd 0 sg13g2_buf_1
+xbuf1 sel1 sel1_in vdd 0 sg13g2_buf_1
+xbuf2 sel2 sel2_in vdd 0 sg13g2_buf_1
+xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
+xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss_mix 0 uwb_rx_core
+
+.save i(vlna) i(vbias) i(vmix) i(vdyn)
+.tran 0.5n 2u 0 1n
+
+.control
+run
+
+* Sum the receiver's supplies
+let total = -(i(vlna) + i(vbias) + i(vmix) + i(vdyn))
+let lna = -i(vlna)
+
+* Take the second bit: LNA on, then off with clk high after a launched edge, then clk low
+meas tran lna_on avg lna from=1.009u to=1.013u
+meas tran clk_high avg total from=1.40u to=1.49u
+meas tran clk_low avg total from=1.90u to=1.99u
+
+let on_ma = lna_on * 1e3
+let high_ua = clk_high * 1e6
+let low_ua = clk_low * 1e6
+let worst = clk_high
+if clk_low > clk_high
+  let worst = clk_low
+end
+let ratio = 100 * worst / lna_on
+echo "lna_on_ma = $&on_ma"
+echo "off_clk_high_ua = $&high_ua"
+echo "off_clk_low_ua = $&low_ua"
+echo "ratio_pct = $&ratio"
+.endc
+.end

@@ -1,0 +1,77 @@
+* uwb_rx integrator and latch offset
+.include parts/frontend.inc
+.param amp=0
+
+vsupply vdd 0 {vdd}
+
+* Bias with en held high
+ven en_source 0 {vdd}
+ren en_source en 50
+xbias en vbn vbmix vdd 0 lna_bias
+
+* Differential input at the coupling caps; 500 ohm stands in for the LNA's output
+vinp inp_source 0 dc 0 pulse(0 {amp/2} 7n 100p 100p 2.5n 1u)
+vinn inn_source 0 dc 0 pulse(0 {-amp/2} 7n 100p 100p 2.5n 1u)
+rinp inp_source inp 500
+rinn inn_source inn 500
+
+* Strobes through kit buffers: release at 6 ns, template 8 to 9 ns, decision at 9.2 ns
+vrst rst_source 0 pulse(0 {vdd} 6n 100p 100p 20n 1u)
+vtmpl tmpl_source 0 pulse(0 {vdd} 8n 100p 100p 0.9n 1u)
+vlclk lclk_source 0 pulse(0 {vdd} 9.2n 100p 100p 5n 1u)
+xbrst rstb rst_source vdd 0 sg13g2_buf_2
+xbtmpl tmpl tmpl_source vdd 0 sg13g2_buf_2
+xblclk lclk lclk_source vdd 0 sg13g2_buf_4
+
+xmix inp inn tmpl rstb outp outn vbmix vdd 0 mixint
+xthreshold thp thn 0 threshold
+xlatch outp outn thp thn lclk q qb valid vdd 0 latch
+
+.save v(outp) v(outn) v(q) v(lclk) v(vdd)
+.tran 0.5n 14n 0 10p
+
+.control
+* Integrator output with no signal
+run
+let half = mean(v(vdd)) / 2
+meas tran quiet find v(outp,outn) when v(lclk)=0.6 rise=1
+setplot const
+let vos = tran.quiet
+let threshold = half
+
+* Bisect the input for the latch's trip
+let lo = -0.2
+let hi = 0.2
+let step = 0
+while step < 14
+  setplot const
+  let mid = (lo + hi) / 2
+  alterparam amp = $&mid
+  reset
+  run
+  meas tran qend find v(q) at=13.5n
+  setplot const
+  if tran.qend > threshold
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+
+* Integrator output at the trip
+setplot const
+let mid = (lo + hi) / 2
+alterparam amp = $&mid
+reset
+run
+meas tran trip find v(outp,outn) when v(lclk)=0.6 rise=1
+setplot const
+let offset = (tran.trip - 0.020 - vos) * 1000
+let quiet_mv = vos * 1000
+let trip_mv = tran.trip * 1000
+echo "quiet_mv = $&quiet_mv"
+echo "trip_mv = $&trip_mv"
+echo "offset_mv = $&offset"
+.endc
+.end
