@@ -3,11 +3,16 @@
 SHELL := /bin/bash
 CELLS := lna lna_bias mixint latch dline tmplgen seq
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-XSCHEMRC := xschem/xschemrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists cosim test clean
+.PHONY: all setup netlists cosim test signoff check link clean
 all: netlists cosim
+
+# Python packages the benches and tests import
+setup:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -17,6 +22,7 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlists/$*.log; exit 1; }
+	@! grep -H 'IS MISSING' $@ || { echo "$@ lacks a symbol"; rm -f $@; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
 
@@ -36,3 +42,23 @@ build/cosim/acq_cosim.so: rtl/acq.sv rtl/acq_cosim.sv
 # Tests of the measurements and the controller
 test:
 	python3 -m pytest -q tests
+
+# Sign off every configuration, then show what is still open
+signoff: netlists cosim
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Everything CI runs
+check: setup
+	$(MAKE) -j4 netlists cosim
+	$(MAKE) test
+	$(MAKE) signoff
+
+# Main job: the link at tt, from reset to the decoded payload
+link: setup
+	$(MAKE) -j4 netlists cosim
+	signoff sim signoff/uwb_rx.toml link --corner tt

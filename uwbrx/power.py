@@ -28,7 +28,7 @@ def main():
 
     # Run one bit and one zero bit after the warm-up
     vectors = list(SUPPLIES.values()) + [DISCHARGE, TMPL]
-    body = receiver.frame(stimulus.differential_sources(bits, BIT_PERIOD, aligned["delay"]), f"{BIT_PERIOD:g}", split=True)
+    body = receiver.frame(stimulus.differential_sources(bits, BIT_PERIOD, aligned["delay"]), BIT_PERIOD, split=True)
     body += receiver.fixed_select(receiver.ALIGNED_TAP)
     body += receiver.transient(len(bits) * BIT_PERIOD, vectors, "power.txt")
     _, seconds = spice.run(setting, "power", spice.deck(setting, "power at 1 Mb/s", body))

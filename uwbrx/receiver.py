@@ -109,7 +109,7 @@ wrdata {data_file} {saves}
 
 def template_centre(setting, tap=ALIGNED_TAP, bits=3):
     """Centre of the template at a tap, from the start of its bit (first short run)."""
-    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), f"{BIT_PERIOD:g}")
+    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), BIT_PERIOD)
     body += fixed_select(tap) + transient(bits * BIT_PERIOD, ["v(clk)", TMPL], "centre.txt")
     _, seconds = spice.run(setting, "centre", spice.deck(setting, "template centre", body))
     data = read_wrdata(setting.folder / "centre.txt", ["time", TMPL])
@@ -126,7 +126,7 @@ def template_centre(setting, tap=ALIGNED_TAP, bits=3):
 def lobe_delay(setting, bits=3, placed=8e-9):
     """Delay from a source pulse's centre to the one-lobe peak at the LNA outputs (second short run)."""
     pattern = [0] * (bits - 1) + [1]
-    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), f"{BIT_PERIOD:g}")
+    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), BIT_PERIOD)
     body += fixed_select(ALIGNED_TAP) + transient(bits * BIT_PERIOD, [LNAP, LNAN], "lobe.txt")
     _, seconds = spice.run(setting, "lobe", spice.deck(setting, "lobe delay", body))
     data = read_wrdata(setting.folder / "lobe.txt", ["time", LNAP, LNAN])

@@ -1,3 +1,0 @@
-# Kit set-up, then this folder for the project's own symbols
-source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
