@@ -10,7 +10,7 @@ ALIGNED_TAP = 8
 RESET_BITS = 2
 
 # Lobe of lnap - lnan that must read as a one, by the sign chain of the top cell
-ONE_LOBE = -1
+ONE_LOBE = 1
 
 # Nodes inside the receiver
 TMPL = "v(xdut.xcore.tmpl)"

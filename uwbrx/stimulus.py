@@ -5,7 +5,7 @@ import numpy as np
 SIGMA = 0.40e-9
 EMF_PP = 30e-3
 HALF_SPAN = 2.5 * SIGMA
-STEP = 20e-12
+STEP = 50e-12
 
 # PRBS seeds, named for what they drive
 PRBS_SEED = 0b1011001
