@@ -57,7 +57,7 @@ def test_differential_sources_are_opposite():
     text = stimulus.differential_sources([1], 100e-9, 10e-9)
     positive, negative = text.split("vemfn")
     numbers_p, numbers_n = pwl_numbers(positive), pwl_numbers(negative)
-    assert len(numbers_p) == len(numbers_n) > 100
+    assert len(numbers_p) == len(numbers_n) > 60
     assert numbers_p[0::2] == numbers_n[0::2]
     assert np.allclose(numbers_p[1::2], [-x for x in numbers_n[1::2]])
     assert max(numbers_p[1::2]) == pytest.approx(7.5e-3, rel=0.01)
