@@ -1,0 +1,85 @@
+LNA gain and headroom, loaded by the integrator
+
+* supplies, one a block
+vlna vdd_lna 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vmix vdd_mix 0 {vdd}
+
+* source network, 30 mVpp differential EMF
+vsp emfp 0 dc 0 ac 7.5m
+vsn emfn 0 dc 0 ac -7.5m
+rsp emfp sp1 50
+rsn emfn sn1 50
+lbp sp1 sp2 1.5n
+lbn sn1 sn2 1.5n
+rbp sp2 rfp 0.38
+rbn sn2 rfn 0.38
+cpp rfp 0 0.2p
+cpn rfn 0 0.2p
+
+* enable held high through 50 ohm
+ven en_src 0 {vdd}
+ren en_src en 50
+
+* integrator held in precharge with the template high, so the discharge
+* devices carry their bias current from a full integrating node
+vtm tmpl_src 0 {vdd}
+rtm tmpl_src tmpl 50
+vrs rstb_src 0 0
+rrs rstb_src rstb 50
+
+xbias en vbn vbmix vdd_bias 0 lna_bias
+xlna rfp rfn outp outn vbn en vdd_lna 0 lna
+xmix outn outp tmpl rstb intp intn vbmix vdd_mix 0 mixint
+
+* latch input stand-in
+clp intp 0 5f
+cln intn 0 5f
+
+.control
+op
+let lna_ma = -i(vlna)*1e3
+let bias_ua = -i(vbias)*1e6
+let out_dc_mv = v(outp)*1e3
+let vbn_mv = v(vbn)*1e3
+let vbmix_mv = v(vbmix)*1e3
+let idis_p = @n.xmix.xm1.nsg13_lv_nmos[ids]
+let idis_n = @n.xmix.xm2.nsg13_lv_nmos[ids]
+let discharge_ua = idis_p*1e6
+let in_p = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
+let in_n = @n.xlna.xm2.nsg13_lv_nmos[vds] - @n.xlna.xm2.nsg13_lv_nmos[vdss]
+let cas_p = @n.xlna.xm3.nsg13_lv_nmos[vds] - @n.xlna.xm3.nsg13_lv_nmos[vdss]
+let cas_n = @n.xlna.xm4.nsg13_lv_nmos[vds] - @n.xlna.xm4.nsg13_lv_nmos[vdss]
+let in_dc = in_p
+if in_n < in_p
+  let in_dc = in_n
+end
+let cas_dc = cas_p
+if cas_n < cas_p
+  let cas_dc = cas_n
+end
+
+* gain at the lna pins over the band
+ac lin 51 275e6 525e6
+let gain = db(abs((v(outp)-v(outn))/(v(rfp)-v(rfn))))
+let gain_min_db = minimum(gain)
+let gain_400_db = gain[25]
+
+* take the largest peak swing of each node over the band from the headroom
+let swing_out = maximum(abs(v(outp)))
+let swing_x = maximum(abs(v(xlna.xp)))
+let headroom_in_mv = (op1.in_dc - swing_x)*1e3
+let headroom_cas_mv = (op1.cas_dc - swing_out - swing_x)*1e3
+
+echo "gain_min_db = $&gain_min_db"
+echo "gain_400_db = $&gain_400_db"
+echo "lna_ma = $&op1.lna_ma"
+echo "bias_ua = $&op1.bias_ua"
+echo "headroom_in_mv = $&headroom_in_mv"
+echo "headroom_cas_mv = $&headroom_cas_mv"
+echo "out_dc_mv = $&op1.out_dc_mv"
+echo "vbn_mv = $&op1.vbn_mv"
+echo "vbmix_mv = $&op1.vbmix_mv"
+echo "discharge_ua = $&op1.discharge_ua"
+.endc
+.end

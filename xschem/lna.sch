@@ -1,0 +1,138 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} 40 -400 0 0 {name=p1 lab=rfp}
+C {ipin.sym} 40 -360 0 0 {name=p2 lab=rfn}
+C {opin.sym} 40 -320 0 0 {name=p3 lab=outp}
+C {opin.sym} 40 -280 0 0 {name=p4 lab=outn}
+C {ipin.sym} 40 -240 0 0 {name=p5 lab=vbn}
+C {ipin.sym} 40 -200 0 0 {name=p6 lab=en}
+C {iopin.sym} 40 -160 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 40 -120 0 0 {name=p8 lab=vss}
+T {LNA, cascode with triode loads} 40 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 320 30 0 0 {name=l2 lab=enb}
+C {lab_pin.sym} 280 0 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 320 0 0 0 {name=l4 lab=vdd}
+T {enable inverter} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l5 lab=enb}
+C {lab_pin.sym} 740 30 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 700 0 0 0 {name=l7 lab=en}
+C {lab_pin.sym} 740 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 1160 30 0 0 {name=l10 lab=enbuf}
+C {lab_pin.sym} 1120 0 0 0 {name=l11 lab=enb}
+C {lab_pin.sym} 1160 0 0 0 {name=l12 lab=vdd}
+T {drives the cascode bias} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=enbuf}
+C {lab_pin.sym} 1580 30 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 1540 0 0 0 {name=l15 lab=enb}
+C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=R5 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 -30 0 0 {name=l17 lab=enbuf}
+C {lab_pin.sym} 1980 30 0 0 {name=l18 lab=vcas}
+T {cascode bias feed, 17 kohm} 1920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l19 lab=vcas}
+C {lab_pin.sym} 2420 30 0 0 {name=l20 lab=ncas}
+C {lab_pin.sym} 2380 0 0 0 {name=l21 lab=vcas}
+C {lab_pin.sym} 2420 0 0 0 {name=l22 lab=vss}
+T {cascode replica, VGS at a denser current} 2340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l23 lab=ncas}
+C {lab_pin.sym} 300 330 0 0 {name=l24 lab=vss}
+T {sets input V_DS, 27 kohm} 240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=l25 lab=rfp}
+C {lab_pin.sym} 720 330 0 0 {name=l26 lab=gp}
+T {input coupling, about 2 pF, 13 times the gate} 660 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 300 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 270 0 0 {name=l27 lab=rfn}
+C {lab_pin.sym} 1140 330 0 0 {name=l28 lab=gn}
+C {sg13g2_pr/rppd.sym} 1560 300 0 0 {name=R1 w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 270 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 1560 330 0 0 {name=l30 lab=gp}
+T {gate bias, 1.5 kohm, gate network near 3 ns} 1500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=R2 w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 270 0 0 {name=l31 lab=vbn}
+C {lab_pin.sym} 1980 330 0 0 {name=l32 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M1 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l33 lab=xp}
+C {lab_pin.sym} 2420 330 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 2380 300 0 0 {name=l35 lab=gp}
+C {lab_pin.sym} 2420 300 0 0 {name=l36 lab=vss}
+T {input: gm/ID near 15 at 1 mA} 2340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M2 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l37 lab=xn}
+C {lab_pin.sym} 320 630 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 280 600 0 0 {name=l39 lab=gn}
+C {lab_pin.sym} 320 600 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=M3 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 570 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 740 630 0 0 {name=l42 lab=xp}
+C {lab_pin.sym} 700 600 0 0 {name=l43 lab=vcas}
+C {lab_pin.sym} 740 600 0 0 {name=l44 lab=vss}
+T {cascode: half the input width} 660 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 600 0 0 {name=M4 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 570 0 0 {name=l45 lab=outn}
+C {lab_pin.sym} 1160 630 0 0 {name=l46 lab=xn}
+C {lab_pin.sym} 1120 600 0 0 {name=l47 lab=vcas}
+C {lab_pin.sym} 1160 600 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=M5 l=0.26u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 570 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1580 630 0 0 {name=l50 lab=outp}
+C {lab_pin.sym} 1540 600 0 0 {name=l51 lab=enb}
+C {lab_pin.sym} 1580 600 0 0 {name=l52 lab=vdd}
+T {load: about 0.35 V drop at 1 mA, long L for flat corners} 1500 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 600 0 0 {name=M6 l=0.26u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 2000 630 0 0 {name=l54 lab=outn}
+C {lab_pin.sym} 1960 600 0 0 {name=l55 lab=enb}
+C {lab_pin.sym} 2000 600 0 0 {name=l56 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l57 lab=outp}
+C {lab_pin.sym} 2400 630 0 0 {name=l58 lab=vss}
+T {wire estimate, 10 fF} 2340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=l59 lab=outn}
+C {lab_pin.sym} 300 930 0 0 {name=l60 lab=vss}
+T {wire estimate, 10 fF} 240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 900 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 720 870 0 0 {name=l61 lab=xp}
+C {lab_pin.sym} 720 930 0 0 {name=l62 lab=vss}
+T {wire estimate, 5 fF} 660 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 900 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1140 870 0 0 {name=l63 lab=xn}
+C {lab_pin.sym} 1140 930 0 0 {name=l64 lab=vss}
+T {wire estimate, 5 fF} 1080 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 900 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 870 0 0 {name=l65 lab=gp}
+C {lab_pin.sym} 1560 930 0 0 {name=l66 lab=vss}
+T {wire estimate, 5 fF} 1500 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 900 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1980 870 0 0 {name=l67 lab=gn}
+C {lab_pin.sym} 1980 930 0 0 {name=l68 lab=vss}
+T {wire estimate, 5 fF} 1920 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 900 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 0 {name=l69 lab=vcas}
+C {lab_pin.sym} 2400 930 0 0 {name=l70 lab=vss}
+T {wire estimate, 5 fF} 2340 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 0 {name=l71 lab=enb}
+C {lab_pin.sym} 300 1230 0 0 {name=l72 lab=vss}
+T {wire estimate, 5 fF} 240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=l73 lab=enbuf}
+C {lab_pin.sym} 720 1230 0 0 {name=l74 lab=vss}
+T {wire estimate, 3 fF} 660 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1200 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 1170 0 0 {name=l75 lab=ncas}
+C {lab_pin.sym} 1140 1230 0 0 {name=l76 lab=vss}
+T {wire estimate, 2 fF} 1080 1250 0 0 0.2 0.2 {}

@@ -1,0 +1,94 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} 40 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} 40 -360 0 0 {name=p2 lab=inn}
+C {ipin.sym} 40 -320 0 0 {name=p3 lab=tmpl}
+C {ipin.sym} 40 -280 0 0 {name=p4 lab=rstb}
+C {opin.sym} 40 -240 0 0 {name=p5 lab=outp}
+C {opin.sym} 40 -200 0 0 {name=p6 lab=outn}
+C {ipin.sym} 40 -160 0 0 {name=p7 lab=vbmix}
+C {iopin.sym} 40 -120 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 40 -80 0 0 {name=p9 lab=vss}
+T {Clocked correlator and integrator} 40 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 300 30 0 0 {name=l2 lab=gp}
+T {coupling, about 200 fF} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l3 lab=inn}
+C {lab_pin.sym} 720 30 0 0 {name=l4 lab=gn}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=R1 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 -30 0 0 {name=l5 lab=vbmix}
+C {lab_pin.sym} 1140 30 0 0 {name=l6 lab=gp}
+T {gate bias, 7 kohm, absorbs the LNA step by 6 ns} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R2 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=vbmix}
+C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l9 lab=outn}
+C {lab_pin.sym} 2000 30 0 0 {name=l10 lab=tp}
+C {lab_pin.sym} 1960 0 0 0 {name=l11 lab=gp}
+C {lab_pin.sym} 2000 0 0 0 {name=l12 lab=vss}
+T {discharge: 1 um2 for the offset share, near threshold} 1920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 2420 30 0 0 {name=l14 lab=tn}
+C {lab_pin.sym} 2380 0 0 0 {name=l15 lab=gn}
+C {lab_pin.sym} 2420 0 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l17 lab=tp}
+C {lab_pin.sym} 320 330 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 280 300 0 0 {name=l19 lab=tmpl}
+C {lab_pin.sym} 320 300 0 0 {name=l20 lab=vss}
+T {template switch} 240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 270 0 0 {name=l21 lab=tn}
+C {lab_pin.sym} 740 330 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 700 300 0 0 {name=l23 lab=tmpl}
+C {lab_pin.sym} 740 300 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 300 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 270 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1160 330 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} 1120 300 0 0 {name=l27 lab=rstb}
+C {lab_pin.sym} 1160 300 0 0 {name=l28 lab=vdd}
+T {precharge} 1080 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 300 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 270 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1580 330 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 1540 300 0 0 {name=l31 lab=rstb}
+C {lab_pin.sym} 1580 300 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1980 300 0 0 {name=C3 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 270 0 0 {name=l33 lab=outp}
+C {lab_pin.sym} 1980 330 0 0 {name=l34 lab=vss}
+T {integrating cap, about 130 fF} 1920 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 0 {name=l35 lab=outn}
+C {lab_pin.sym} 2400 330 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l37 lab=outp}
+C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
+T {wire estimate, 3 fF} 240 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l39 lab=outn}
+C {lab_pin.sym} 720 630 0 0 {name=l40 lab=vss}
+T {wire estimate, 3 fF} 660 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 570 0 0 {name=l41 lab=gp}
+C {lab_pin.sym} 1140 630 0 0 {name=l42 lab=vss}
+T {wire estimate, 2 fF} 1080 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 570 0 0 {name=l43 lab=gn}
+C {lab_pin.sym} 1560 630 0 0 {name=l44 lab=vss}
+T {wire estimate, 2 fF} 1500 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 600 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 570 0 0 {name=l45 lab=tp}
+C {lab_pin.sym} 1980 630 0 0 {name=l46 lab=vss}
+T {wire estimate, 1 fF} 1920 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l47 lab=tn}
+C {lab_pin.sym} 2400 630 0 0 {name=l48 lab=vss}
+T {wire estimate, 1 fF} 2340 650 0 0 0.2 0.2 {}
