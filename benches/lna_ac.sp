@@ -30,7 +30,7 @@ rrs rstb_src rstb 50
 
 xbias en vbn vbmix vdd_bias 0 lna_bias
 xlna rfp rfn outp outn vbn en vdd_lna 0 lna
-xmix outn outp tmpl rstb intp intn vbmix vdd_mix 0 mixint
+xmix outp outn tmpl rstb intp intn vbmix vdd_mix 0 mixint
 
 * latch input stand-in
 clp intp 0 5f

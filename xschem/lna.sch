@@ -35,20 +35,20 @@ C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=enbuf}
 C {lab_pin.sym} 1580 30 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1540 0 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=R5 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=R5 w=0.5u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -30 0 0 {name=l17 lab=enbuf}
 C {lab_pin.sym} 1980 30 0 0 {name=l18 lab=vcas}
-T {cascode bias feed, 17 kohm} 1920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias feed, 9 kohm} 1920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l19 lab=vcas}
 C {lab_pin.sym} 2420 30 0 0 {name=l20 lab=ncas}
 C {lab_pin.sym} 2380 0 0 0 {name=l21 lab=vcas}
 C {lab_pin.sym} 2420 0 0 0 {name=l22 lab=vss}
 T {cascode replica, VGS at a denser current} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l23 lab=ncas}
 C {lab_pin.sym} 300 330 0 0 {name=l24 lab=vss}
-T {sets input V_DS, 27 kohm} 240 350 0 0 0.2 0.2 {}
+T {sets input V_DS, 16 kohm} 240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l25 lab=rfp}
 C {lab_pin.sym} 720 330 0 0 {name=l26 lab=gp}

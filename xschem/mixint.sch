@@ -14,18 +14,18 @@ C {ipin.sym} 40 -160 0 0 {name=p7 lab=vbmix}
 C {iopin.sym} 40 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 40 -80 0 0 {name=p9 lab=vss}
 T {Clocked correlator and integrator} 40 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=gp}
-T {coupling, about 200 fF} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+T {coupling, about 100 fF} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} 720 30 0 0 {name=l4 lab=gn}
-C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=R1 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=R1 w=0.5u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l5 lab=vbmix}
 C {lab_pin.sym} 1140 30 0 0 {name=l6 lab=gp}
-T {gate bias, 7 kohm, absorbs the LNA step by 6 ns} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R2 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias, 11 kohm, absorbs the LNA step by 6 ns} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R2 w=0.5u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=vbmix}
 C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
