@@ -186,13 +186,13 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 1140 1470 0 0 {name=l119 lab=vbn}
 C {lab_pin.sym} 1140 1530 0 0 {name=l120 lab=vss}
 T {vbn hold, about 2 pF} 1080 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M14 l=0.5u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1470 0 0 {name=l121 lab=mbias}
 C {lab_pin.sym} 1580 1530 0 0 {name=l122 lab=mtail}
 C {lab_pin.sym} 1540 1500 0 0 {name=l123 lab=mbias}
 C {lab_pin.sym} 1580 1500 0 0 {name=l124 lab=vss}
-T {discharge replica, 9 devices} 1500 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=M15 l=0.13u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharge replica, 13 devices} 1500 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l125 lab=mtail}
 C {lab_pin.sym} 2000 1530 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1960 1500 0 0 {name=l127 lab=biason}
