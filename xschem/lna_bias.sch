@@ -182,109 +182,115 @@ C {lab_pin.sym} 740 1530 0 0 {name=l116 lab=vbn}
 C {lab_pin.sym} 700 1500 0 0 {name=l117 lab=hold}
 C {lab_pin.sym} 740 1500 0 0 {name=l118 lab=vss}
 T {hold switch} 660 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 1470 0 0 {name=l119 lab=vbn}
-C {lab_pin.sym} 1140 1530 0 0 {name=l120 lab=vss}
-T {vbn hold, about 2 pF} 1080 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1470 0 0 {name=l121 lab=mbias}
-C {lab_pin.sym} 1580 1530 0 0 {name=l122 lab=mtail}
-C {lab_pin.sym} 1540 1500 0 0 {name=l123 lab=mbias}
-C {lab_pin.sym} 1580 1500 0 0 {name=l124 lab=vss}
-T {discharge replica, 13 devices} 1500 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l125 lab=mtail}
-C {lab_pin.sym} 2000 1530 0 0 {name=l126 lab=vss}
-C {lab_pin.sym} 1960 1500 0 0 {name=l127 lab=biason}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1500 0 0 {name=M31 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 1470 0 0 {name=l119 lab=nbias}
+C {lab_pin.sym} 1160 1530 0 0 {name=l120 lab=vbn}
+C {lab_pin.sym} 1120 1500 0 0 {name=l121 lab=holdb}
+C {lab_pin.sym} 1160 1500 0 0 {name=l122 lab=vdd}
+T {PMOS half, the NMOS alone fails at slow} 1080 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1470 0 0 {name=l123 lab=vbn}
+C {lab_pin.sym} 1560 1530 0 0 {name=l124 lab=vss}
+T {vbn hold, about 2 pF} 1500 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l125 lab=mbias}
+C {lab_pin.sym} 2000 1530 0 0 {name=l126 lab=mtail}
+C {lab_pin.sym} 1960 1500 0 0 {name=l127 lab=mbias}
 C {lab_pin.sym} 2000 1500 0 0 {name=l128 lab=vss}
-T {template switch replica} 1920 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=mbias}
-C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=vbmix}
-C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=hold}
+T {discharge replica, 13 devices} 1920 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=mtail}
+C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=biason}
 C {lab_pin.sym} 2420 1500 0 0 {name=l132 lab=vss}
-T {hold switch} 2340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=C2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1770 0 0 {name=l133 lab=vbmix}
-C {lab_pin.sym} 300 1830 0 0 {name=l134 lab=vss}
-T {vbmix hold, about 8 pF} 240 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1800 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 1770 0 0 {name=l135 lab=endly}
-C {lab_pin.sym} 720 1830 0 0 {name=l136 lab=vss}
-T {wire estimate, 2 fF} 660 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1800 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 1770 0 0 {name=l137 lab=holdb}
-C {lab_pin.sym} 1140 1830 0 0 {name=l138 lab=vss}
+T {template switch replica} 2340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l133 lab=mbias}
+C {lab_pin.sym} 320 1830 0 0 {name=l134 lab=vbmix}
+C {lab_pin.sym} 280 1800 0 0 {name=l135 lab=hold}
+C {lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
+T {hold switch} 240 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1800 0 0 {name=C2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1770 0 0 {name=l137 lab=vbmix}
+C {lab_pin.sym} 720 1830 0 0 {name=l138 lab=vss}
+T {vbmix hold, about 8 pF} 660 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1800 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 1770 0 0 {name=l139 lab=endly}
+C {lab_pin.sym} 1140 1830 0 0 {name=l140 lab=vss}
 T {wire estimate, 2 fF} 1080 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1800 0 0 {name=C43 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 1770 0 0 {name=l139 lab=hold}
-C {lab_pin.sym} 1560 1830 0 0 {name=l140 lab=vss}
-T {wire estimate, 3 fF} 1500 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 1800 0 0 {name=C44 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1980 1770 0 0 {name=l141 lab=bn}
-C {lab_pin.sym} 1980 1830 0 0 {name=l142 lab=vss}
-T {wire estimate, 1 fF} 1920 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C45 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l143 lab=biasb}
-C {lab_pin.sym} 2400 1830 0 0 {name=l144 lab=vss}
-T {wire estimate, 3 fF} 2340 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2100 0 0 {name=C46 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 2070 0 0 {name=l145 lab=biason}
-C {lab_pin.sym} 300 2130 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 1800 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 1770 0 0 {name=l141 lab=holdb}
+C {lab_pin.sym} 1560 1830 0 0 {name=l142 lab=vss}
+T {wire estimate, 2 fF} 1500 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 1800 0 0 {name=C43 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1980 1770 0 0 {name=l143 lab=hold}
+C {lab_pin.sym} 1980 1830 0 0 {name=l144 lab=vss}
+T {wire estimate, 3 fF} 1920 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C44 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l145 lab=bn}
+C {lab_pin.sym} 2400 1830 0 0 {name=l146 lab=vss}
+T {wire estimate, 1 fF} 2340 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2100 0 0 {name=C45 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 2070 0 0 {name=l147 lab=biasb}
+C {lab_pin.sym} 300 2130 0 0 {name=l148 lab=vss}
 T {wire estimate, 3 fF} 240 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 2100 0 0 {name=C47 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 2070 0 0 {name=l147 lab=feed}
-C {lab_pin.sym} 720 2130 0 0 {name=l148 lab=vss}
-T {wire estimate, 2 fF} 660 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2100 0 0 {name=C48 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 2070 0 0 {name=l149 lab=pka}
-C {lab_pin.sym} 1140 2130 0 0 {name=l150 lab=vss}
-T {wire estimate, 3 fF} 1080 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2100 0 0 {name=C49 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 2070 0 0 {name=l151 lab=pkb}
-C {lab_pin.sym} 1560 2130 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 2100 0 0 {name=C46 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 2070 0 0 {name=l149 lab=biason}
+C {lab_pin.sym} 720 2130 0 0 {name=l150 lab=vss}
+T {wire estimate, 3 fF} 660 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 2100 0 0 {name=C47 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 2070 0 0 {name=l151 lab=feed}
+C {lab_pin.sym} 1140 2130 0 0 {name=l152 lab=vss}
+T {wire estimate, 2 fF} 1080 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2100 0 0 {name=C48 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 2070 0 0 {name=l153 lab=pka}
+C {lab_pin.sym} 1560 2130 0 0 {name=l154 lab=vss}
 T {wire estimate, 3 fF} 1500 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 2100 0 0 {name=C50 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1980 2070 0 0 {name=l153 lab=pmir}
-C {lab_pin.sym} 1980 2130 0 0 {name=l154 lab=vss}
-T {wire estimate, 5 fF} 1920 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=C51 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 2070 0 0 {name=l155 lab=nbias}
-C {lab_pin.sym} 2400 2130 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1980 2100 0 0 {name=C49 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1980 2070 0 0 {name=l155 lab=pkb}
+C {lab_pin.sym} 1980 2130 0 0 {name=l156 lab=vss}
+T {wire estimate, 3 fF} 1920 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=C50 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 0 {name=l157 lab=pmir}
+C {lab_pin.sym} 2400 2130 0 0 {name=l158 lab=vss}
 T {wire estimate, 5 fF} 2340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C52 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 2370 0 0 {name=l157 lab=mbias}
-C {lab_pin.sym} 300 2430 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C51 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l159 lab=nbias}
+C {lab_pin.sym} 300 2430 0 0 {name=l160 lab=vss}
 T {wire estimate, 5 fF} 240 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C53 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 720 2370 0 0 {name=l159 lab=mtail}
-C {lab_pin.sym} 720 2430 0 0 {name=l160 lab=vss}
-T {wire estimate, 3 fF} 660 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2400 0 0 {name=C54 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1140 2370 0 0 {name=l161 lab=vbn}
-C {lab_pin.sym} 1140 2430 0 0 {name=l162 lab=vss}
-T {wire estimate, 20 fF} 1080 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C55 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1560 2370 0 0 {name=l163 lab=vbmix}
-C {lab_pin.sym} 1560 2430 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 720 2370 0 0 {name=l161 lab=mbias}
+C {lab_pin.sym} 720 2430 0 0 {name=l162 lab=vss}
+T {wire estimate, 5 fF} 660 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 2400 0 0 {name=C53 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 2370 0 0 {name=l163 lab=mtail}
+C {lab_pin.sym} 1140 2430 0 0 {name=l164 lab=vss}
+T {wire estimate, 3 fF} 1080 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C54 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1560 2370 0 0 {name=l165 lab=vbn}
+C {lab_pin.sym} 1560 2430 0 0 {name=l166 lab=vss}
 T {wire estimate, 20 fF} 1500 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 2400 0 0 {name=C56 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1980 2370 0 0 {name=l165 lab=stack}
-C {lab_pin.sym} 1980 2430 0 0 {name=l166 lab=vss}
-T {wire estimate, 3 fF} 1920 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=C57 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 2370 0 0 {name=l167 lab=stackmid}
-C {lab_pin.sym} 2400 2430 0 0 {name=l168 lab=vss}
-T {wire estimate, 2 fF} 2340 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2700 0 0 {name=C58 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 2670 0 0 {name=l169 lab=follow}
-C {lab_pin.sym} 300 2730 0 0 {name=l170 lab=vss}
-T {wire estimate, 3 fF} 240 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 2700 0 0 {name=C59 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 2670 0 0 {name=l171 lab=pmn}
-C {lab_pin.sym} 720 2730 0 0 {name=l172 lab=vss}
-T {wire estimate, 5 fF} 660 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2700 0 0 {name=C60 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1140 2670 0 0 {name=l173 lab=hn}
-C {lab_pin.sym} 1140 2730 0 0 {name=l174 lab=vss}
-T {wire estimate, 1 fF} 1080 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 2400 0 0 {name=C55 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1980 2370 0 0 {name=l167 lab=vbmix}
+C {lab_pin.sym} 1980 2430 0 0 {name=l168 lab=vss}
+T {wire estimate, 20 fF} 1920 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=C56 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l169 lab=stack}
+C {lab_pin.sym} 2400 2430 0 0 {name=l170 lab=vss}
+T {wire estimate, 3 fF} 2340 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2700 0 0 {name=C57 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 2670 0 0 {name=l171 lab=stackmid}
+C {lab_pin.sym} 300 2730 0 0 {name=l172 lab=vss}
+T {wire estimate, 2 fF} 240 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 2700 0 0 {name=C58 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 2670 0 0 {name=l173 lab=follow}
+C {lab_pin.sym} 720 2730 0 0 {name=l174 lab=vss}
+T {wire estimate, 3 fF} 660 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 2700 0 0 {name=C59 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1140 2670 0 0 {name=l175 lab=pmn}
+C {lab_pin.sym} 1140 2730 0 0 {name=l176 lab=vss}
+T {wire estimate, 5 fF} 1080 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2700 0 0 {name=C60 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1560 2670 0 0 {name=l177 lab=hn}
+C {lab_pin.sym} 1560 2730 0 0 {name=l178 lab=vss}
+T {wire estimate, 1 fF} 1500 2750 0 0 0.2 0.2 {}
