@@ -120,96 +120,96 @@ C {lab_pin.sym} 1120 900 0 0 {name=l75 lab=biason}
 C {lab_pin.sym} 1160 900 0 0 {name=l76 lab=vdd}
 T {holds the mirror off} 1080 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 900 0 0 {name=M11 l=0.26u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1580 930 0 0 {name=l78 lab=mbias}
+C {lab_pin.sym} 1580 870 0 0 {name=l77 lab=mtop}
+C {lab_pin.sym} 1580 930 0 0 {name=l78 lab=vbmix}
 C {lab_pin.sym} 1540 900 0 0 {name=l79 lab=pmir}
 C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vdd}
 T {5 units for the integrator replica} 1500 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 900 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 900 0 0 {name=M32 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2000 930 0 0 {name=l82 lab=stack}
-C {lab_pin.sym} 1960 900 0 0 {name=l83 lab=pmir}
+C {lab_pin.sym} 2000 930 0 0 {name=l82 lab=mtop}
+C {lab_pin.sym} 1960 900 0 0 {name=l83 lab=holdb}
 C {lab_pin.sym} 2000 900 0 0 {name=l84 lab=vdd}
-T {feeds the VGS stack} 1920 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 0 {name=l85 lab=stack}
-C {lab_pin.sym} 2420 930 0 0 {name=l86 lab=stackmid}
-C {lab_pin.sym} 2380 900 0 0 {name=l87 lab=stack}
-C {lab_pin.sym} 2420 900 0 0 {name=l88 lab=vss}
-T {VGS stack, two diodes} 2340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l89 lab=stackmid}
-C {lab_pin.sym} 320 1230 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 280 1200 0 0 {name=l91 lab=stackmid}
+T {hold switch, full gate drive at the rail} 1920 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 2420 930 0 0 {name=l86 lab=stack}
+C {lab_pin.sym} 2380 900 0 0 {name=l87 lab=pmir}
+C {lab_pin.sym} 2420 900 0 0 {name=l88 lab=vdd}
+T {feeds the VGS stack} 2340 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l89 lab=stack}
+C {lab_pin.sym} 320 1230 0 0 {name=l90 lab=stackmid}
+C {lab_pin.sym} 280 1200 0 0 {name=l91 lab=stack}
 C {lab_pin.sym} 320 1200 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=M20 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 0 {name=l93 lab=pmn}
-C {lab_pin.sym} 740 1230 0 0 {name=l94 lab=follow}
-C {lab_pin.sym} 700 1200 0 0 {name=l95 lab=stack}
+T {VGS stack, two diodes} 240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 0 {name=l93 lab=stackmid}
+C {lab_pin.sym} 740 1230 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 700 1200 0 0 {name=l95 lab=stackmid}
 C {lab_pin.sym} 740 1200 0 0 {name=l96 lab=vss}
-T {follower, same density as the stack} 660 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 1200 0 0 {name=R3 w=0.5u l=39u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 1170 0 0 {name=l97 lab=follow}
-C {lab_pin.sym} 1140 1230 0 0 {name=l98 lab=vss}
-T {one VGS across 20 kohm, flat over corners} 1080 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=M21 l=0.26u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1170 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1580 1230 0 0 {name=l100 lab=pmn}
-C {lab_pin.sym} 1540 1200 0 0 {name=l101 lab=pmn}
-C {lab_pin.sym} 1580 1200 0 0 {name=l102 lab=vdd}
-T {mirror input, short L to settle fast} 1500 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1200 0 0 {name=M20 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 1170 0 0 {name=l97 lab=pmn}
+C {lab_pin.sym} 1160 1230 0 0 {name=l98 lab=follow}
+C {lab_pin.sym} 1120 1200 0 0 {name=l99 lab=stack}
+C {lab_pin.sym} 1160 1200 0 0 {name=l100 lab=vss}
+T {follower, same density as the stack} 1080 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1200 0 0 {name=R3 w=0.5u l=39u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1170 0 0 {name=l101 lab=follow}
+C {lab_pin.sym} 1560 1230 0 0 {name=l102 lab=vss}
+T {one VGS across 20 kohm, flat over corners} 1500 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1200 0 0 {name=M21 l=0.26u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2000 1230 0 0 {name=l104 lab=pmn}
-C {lab_pin.sym} 1960 1200 0 0 {name=l105 lab=biason}
+C {lab_pin.sym} 1960 1200 0 0 {name=l105 lab=pmn}
 C {lab_pin.sym} 2000 1200 0 0 {name=l106 lab=vdd}
-T {holds the mirror off} 1920 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=M10 l=0.26u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, short L to settle fast} 1920 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 2420 1230 0 0 {name=l108 lab=nbias}
-C {lab_pin.sym} 2380 1200 0 0 {name=l109 lab=pmn}
+C {lab_pin.sym} 2420 1230 0 0 {name=l108 lab=pmn}
+C {lab_pin.sym} 2380 1200 0 0 {name=l109 lab=biason}
 C {lab_pin.sym} 2420 1200 0 0 {name=l110 lab=vdd}
-T {5.3 times the follower current} 2340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M12 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1470 0 0 {name=l111 lab=nbias}
-C {lab_pin.sym} 320 1530 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 280 1500 0 0 {name=l113 lab=nbias}
-C {lab_pin.sym} 320 1500 0 0 {name=l114 lab=vss}
-T {LNA input replica, 1/10 of a side} 240 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1500 0 0 {name=M13 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1470 0 0 {name=l115 lab=nbias}
-C {lab_pin.sym} 740 1530 0 0 {name=l116 lab=vbn}
-C {lab_pin.sym} 700 1500 0 0 {name=l117 lab=hold}
-C {lab_pin.sym} 740 1500 0 0 {name=l118 lab=vss}
-T {hold switch} 660 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1500 0 0 {name=M31 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 1470 0 0 {name=l119 lab=nbias}
-C {lab_pin.sym} 1160 1530 0 0 {name=l120 lab=vbn}
-C {lab_pin.sym} 1120 1500 0 0 {name=l121 lab=holdb}
-C {lab_pin.sym} 1160 1500 0 0 {name=l122 lab=vdd}
-T {PMOS half, the NMOS alone fails at slow} 1080 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1470 0 0 {name=l123 lab=vbn}
-C {lab_pin.sym} 1560 1530 0 0 {name=l124 lab=vss}
-T {vbn hold, about 2 pF} 1500 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l125 lab=mbias}
-C {lab_pin.sym} 2000 1530 0 0 {name=l126 lab=mtail}
-C {lab_pin.sym} 1960 1500 0 0 {name=l127 lab=mbias}
-C {lab_pin.sym} 2000 1500 0 0 {name=l128 lab=vss}
-T {discharge replica, 13 devices} 1920 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=mtail}
-C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=vss}
-C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=biason}
+T {holds the mirror off} 2340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M10 l=0.26u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l111 lab=ntop}
+C {lab_pin.sym} 320 1530 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 280 1500 0 0 {name=l113 lab=pmn}
+C {lab_pin.sym} 320 1500 0 0 {name=l114 lab=vdd}
+T {5.7 times the follower current} 240 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M31 l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1470 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 740 1530 0 0 {name=l116 lab=ntop}
+C {lab_pin.sym} 700 1500 0 0 {name=l117 lab=holdb}
+C {lab_pin.sym} 740 1500 0 0 {name=l118 lab=vdd}
+T {hold switch, full gate drive at the rail} 660 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1500 0 0 {name=M12 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 1470 0 0 {name=l119 lab=vbn}
+C {lab_pin.sym} 1160 1530 0 0 {name=l120 lab=nfoot}
+C {lab_pin.sym} 1120 1500 0 0 {name=l121 lab=vbn}
+C {lab_pin.sym} 1160 1500 0 0 {name=l122 lab=vss}
+T {LNA input replica, 1/10 of a side} 1080 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M13 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1470 0 0 {name=l123 lab=nfoot}
+C {lab_pin.sym} 1580 1530 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1540 1500 0 0 {name=l125 lab=hold}
+C {lab_pin.sym} 1580 1500 0 0 {name=l126 lab=vss}
+T {hold switch at the foot, about 10 ohm} 1500 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1980 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 1470 0 0 {name=l127 lab=vbn}
+C {lab_pin.sym} 1980 1530 0 0 {name=l128 lab=vss}
+T {vbn hold, about 2 pF} 1920 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=vbmix}
+C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=mtail}
+C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=vbmix}
 C {lab_pin.sym} 2420 1500 0 0 {name=l132 lab=vss}
-T {template switch replica} 2340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l133 lab=mbias}
-C {lab_pin.sym} 320 1830 0 0 {name=l134 lab=vbmix}
+T {discharge replica, 13 devices} 2340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l133 lab=mtail}
+C {lab_pin.sym} 320 1830 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l135 lab=hold}
 C {lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
-T {hold switch} 240 1850 0 0 0.2 0.2 {}
+T {template switch replica, also the hold switch} 240 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 1800 0 0 {name=C2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l137 lab=vbmix}
 C {lab_pin.sym} 720 1830 0 0 {name=l138 lab=vss}
@@ -254,43 +254,47 @@ C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=C50 model=cparasitic C=5f spicep
 C {lab_pin.sym} 2400 2070 0 0 {name=l157 lab=pmir}
 C {lab_pin.sym} 2400 2130 0 0 {name=l158 lab=vss}
 T {wire estimate, 5 fF} 2340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C51 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 2370 0 0 {name=l159 lab=nbias}
+C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C51 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l159 lab=ntop}
 C {lab_pin.sym} 300 2430 0 0 {name=l160 lab=vss}
-T {wire estimate, 5 fF} 240 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 2370 0 0 {name=l161 lab=mbias}
+T {wire estimate, 3 fF} 240 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 2370 0 0 {name=l161 lab=nfoot}
 C {lab_pin.sym} 720 2430 0 0 {name=l162 lab=vss}
-T {wire estimate, 5 fF} 660 2450 0 0 0.2 0.2 {}
+T {wire estimate, 3 fF} 660 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 2400 0 0 {name=C53 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 2370 0 0 {name=l163 lab=mtail}
+C {lab_pin.sym} 1140 2370 0 0 {name=l163 lab=mtop}
 C {lab_pin.sym} 1140 2430 0 0 {name=l164 lab=vss}
 T {wire estimate, 3 fF} 1080 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C54 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1560 2370 0 0 {name=l165 lab=vbn}
+C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C54 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 2370 0 0 {name=l165 lab=mtail}
 C {lab_pin.sym} 1560 2430 0 0 {name=l166 lab=vss}
-T {wire estimate, 20 fF} 1500 2450 0 0 0.2 0.2 {}
+T {wire estimate, 3 fF} 1500 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1980 2400 0 0 {name=C55 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1980 2370 0 0 {name=l167 lab=vbmix}
+C {lab_pin.sym} 1980 2370 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 1980 2430 0 0 {name=l168 lab=vss}
 T {wire estimate, 20 fF} 1920 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=C56 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 2370 0 0 {name=l169 lab=stack}
+C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=C56 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l169 lab=vbmix}
 C {lab_pin.sym} 2400 2430 0 0 {name=l170 lab=vss}
-T {wire estimate, 3 fF} 2340 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2700 0 0 {name=C57 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 2670 0 0 {name=l171 lab=stackmid}
+T {wire estimate, 20 fF} 2340 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2700 0 0 {name=C57 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 2670 0 0 {name=l171 lab=stack}
 C {lab_pin.sym} 300 2730 0 0 {name=l172 lab=vss}
-T {wire estimate, 2 fF} 240 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 2700 0 0 {name=C58 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 720 2670 0 0 {name=l173 lab=follow}
+T {wire estimate, 3 fF} 240 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 2700 0 0 {name=C58 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 720 2670 0 0 {name=l173 lab=stackmid}
 C {lab_pin.sym} 720 2730 0 0 {name=l174 lab=vss}
-T {wire estimate, 3 fF} 660 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2700 0 0 {name=C59 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1140 2670 0 0 {name=l175 lab=pmn}
+T {wire estimate, 2 fF} 660 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 2700 0 0 {name=C59 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 2670 0 0 {name=l175 lab=follow}
 C {lab_pin.sym} 1140 2730 0 0 {name=l176 lab=vss}
-T {wire estimate, 5 fF} 1080 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2700 0 0 {name=C60 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1560 2670 0 0 {name=l177 lab=hn}
+T {wire estimate, 3 fF} 1080 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2700 0 0 {name=C60 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 2670 0 0 {name=l177 lab=pmn}
 C {lab_pin.sym} 1560 2730 0 0 {name=l178 lab=vss}
-T {wire estimate, 1 fF} 1500 2750 0 0 0.2 0.2 {}
+T {wire estimate, 5 fF} 1500 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 2700 0 0 {name=C61 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 2670 0 0 {name=l179 lab=hn}
+C {lab_pin.sym} 1980 2730 0 0 {name=l180 lab=vss}
+T {wire estimate, 1 fF} 1920 2750 0 0 0.2 0.2 {}
