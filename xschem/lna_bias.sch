@@ -18,34 +18,34 @@ C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spice
 C {lab_pin.sym} 720 -30 0 0 {name=l3 lab=endly}
 C {lab_pin.sym} 720 30 0 0 {name=l4 lab=vss}
 T {with about 100 fF, hold closes about 4 ns late} 660 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 1160 30 0 0 {name=l6 lab=holdb}
 C {lab_pin.sym} 1120 0 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 1160 0 0 0 {name=l8 lab=vdd}
 T {hold NAND} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1580 30 0 0 {name=l10 lab=holdb}
 C {lab_pin.sym} 1540 0 0 0 {name=l11 lab=endly}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l13 lab=holdb}
 C {lab_pin.sym} 2000 30 0 0 {name=l14 lab=hn}
 C {lab_pin.sym} 1960 0 0 0 {name=l15 lab=en}
 C {lab_pin.sym} 2000 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l17 lab=hn}
 C {lab_pin.sym} 2420 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 2380 0 0 0 {name=l19 lab=endly}
 C {lab_pin.sym} 2420 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M27 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 320 330 0 0 {name=l22 lab=hold}
 C {lab_pin.sym} 280 300 0 0 {name=l23 lab=holdb}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vdd}
-T {hold switch driver} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold driver, opens the holds within 100 ps} 240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M28 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 270 0 0 {name=l25 lab=hold}
 C {lab_pin.sym} 740 330 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 700 300 0 0 {name=l27 lab=holdb}
