@@ -39,3 +39,60 @@ current plot and disappear from view once the next ``tran`` opens a new one.
 A bisection that kept its bounds that way restarted every step. Bounds are now
 kept in the ``const`` plot (``setplot const`` before each ``let``) or in ``set``
 variables.
+
+LNA gain roll-off that was the bench's
+--------------------------------------
+
+An ideal source placed on top of ``vbn`` to drive the LNA gate put the gate
+current into the bias diode and showed a 5 dB roll-off that the circuit does
+not have (``lna_ac``). The gate is now driven from a dependent-source copy of
+``vbn`` in the bench only.
+
+Triode load saturating at slow
+------------------------------
+
+A short-channel PMOS load left triode at slow before it reached 1 mA and
+halved its resistance at fast, so the gain spread by several dB over the
+corners. A 12 um by 0.26 um load keeps the gain flat within 0.5 dB
+(``lna_ac``: 19.8, 19.3 and 19.7 dB least in band at tt, slow and fast).
+
+LNA current spread from the peaking reference
+---------------------------------------------
+
+A peaking (UT/R) reference mirrored into the LNA spread the LNA current from
+0.55 to 1.6 times nominal, and the fast corner lost its cascode headroom. The
+LNA's reference is now one VGS across a resistor, from a diode stack driving a
+follower with no loop. The peaking source feeds only ``vbmix``, whose current
+must stay flat.
+
+Cascode gate following vdd
+--------------------------
+
+A divider fed from the enable inverter made the cascode gate follow vdd. It is
+now balanced against a weakly inverted diode, but it still spans 0.85 to
+0.98 V, so the headroom is thin at the slow input device (65 mV) and the fast
+cascode (51 mV). Both still meet the 50 mV budget in ``lna_ac``.
+
+Bias hold disturbed at the enable edges
+---------------------------------------
+
+The replica diode drained the ``vbn`` hold before the mirror came up, and at
+turn-off the mirror stopped before the hold opened. An RC-delayed enable now
+closes the hold about 4 ns after ``en`` rises and opens it at once when ``en``
+falls, while the mirror stays on past it.
+
+Hold switch that could not conduct at slow
+------------------------------------------
+
+An NMOS switch passing about 0.6 V cannot conduct at 1.08 V, so the cold
+wake-up took over 150 ns at slow. A transmission gate was still about
+15 kohm. The hold switches now sit at the rails, at the replica's foot and at
+the PMOS mirror's source, and are wide enough to charge the hold in about
+60 ns at tt.
+
+Turn-off kick captured by the hold
+----------------------------------
+
+A weak hold driver let the hold capture part of the LNA's turn-off kick. A
+stronger driver cut the input-gate step at slow from 7.1 to 3.8 mV
+(``lna_settle``).
