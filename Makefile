@@ -5,7 +5,7 @@ CELLS := lna lna_bias mixint latch dline tmplgen seq
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all setup netlists cosim test signoff check link clean
 all: netlists cosim
