@@ -1,0 +1,33 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -200 0 0 {name=p1 lab=a}
+C {ipin.sym} -200 -170 0 0 {name=p2 lab=b}
+C {opin.sym} -100 -200 0 0 {name=p3 lab=y}
+C {iopin.sym} -100 -170 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -100 -140 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -70 0 1 {name=l7 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 -100 0 0 {name=l8 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 -100 0 1 {name=l9 sig_type=std_logic lab=vdd}
+T {0.8 um each, pull-up is the mux's fast edge} 60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -70 0 1 {name=l11 sig_type=std_logic lab=y}
+C {lab_pin.sym} 480 -100 0 0 {name=l12 sig_type=std_logic lab=b}
+C {lab_pin.sym} 520 -100 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MNA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=l14 sig_type=std_logic lab=y}
+C {lab_pin.sym} 20 70 0 1 {name=l15 sig_type=std_logic lab=i}
+C {lab_pin.sym} -20 40 0 0 {name=l16 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 40 0 1 {name=l17 sig_type=std_logic lab=vss}
+T {1 um, two in series; a on top for the late data} 60 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=i}
+C {lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 160 0 0 {name=l20 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 160 0 1 {name=l21 sig_type=std_logic lab=vss}

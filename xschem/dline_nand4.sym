@@ -1,0 +1,36 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=a dir=in}
+L 4 -80 -30 -60 -30 {}
+T {a} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=b dir=in}
+L 4 -80 -10 -60 -10 {}
+T {b} -55 -16 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=c dir=in}
+L 4 -80 10 -60 10 {}
+T {c} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=d dir=in}
+L 4 -80 30 -60 30 {}
+T {d} -55 24 0 0 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=y dir=out}
+L 4 60 -30 80 -30 {}
+T {y} 55 -36 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vdd dir=inout}
+L 4 60 -10 80 -10 {}
+T {vdd} 55 -16 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
+L 4 60 10 80 10 {}
+T {vss} 55 4 0 1 0.15 0.15 {}
+T {dline_nand4} -50 -70 0 0 0.2 0.2 {}
+T {@name} -50 55 0 0 0.2 0.2 {}
