@@ -47,24 +47,24 @@ C {lab_pin.sym} -280 230 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l30 sig_type=std_logic lab=en}
 C {lab_pin.sym} -280 200 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {enable switch, 2 um for a few mV} -240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=MNM l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=MNM l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 50 0 1 {name=l32 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 110 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 80 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 80 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {copy of the diode, feeds the pmos diode; on while en is low, so vbp sits at vss} 360 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -50 0 0 {name=MPD l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 times the diode, about 69 uA; fully on while en is low, which holds vbp at vss} 360 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -50 0 0 {name=MPD l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 1 {name=l36 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 320 -20 0 1 {name=l37 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -50 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -50 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {pmos diode, 8/0.25 for fast settling of vbp} 360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -170 0 0 {name=MPDE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos diode, 12/0.25 at 69 uA so vbp settles within 5 ns} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -170 0 0 {name=MPDE l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -200 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -140 0 1 {name=l41 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 280 -170 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 -170 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {enable switch, 2 um for a few mV} 360 -180 0 0 0.2 0.2 {}
+T {enable switch, 3 um for a few mV} 360 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=l44 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 900 -220 0 0 {name=l45 sig_type=std_logic lab=vss}
