@@ -8,10 +8,14 @@ vlna vdd_lna 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vdyn vdd_dyn 0 {vdd}
-vmixgnd vss_mix 0 0
 
-* Timer at 1 Mb/s, quiet input, tap 8
-xtimer en clk 0 timer tbit=1u
+* Power-up with en high for 300 ns, then one bit at 1 Mb/s from 1 us
+ven en_source 0 pwl(0 0 100p {vdd} 300n {vdd} 300.1n 0 1000n 0 1000.1n {vdd} 1014n {vdd} 1014.1n 0)
+ren en_source en 50
+vclk clk_source 0 pwl(0 0 1006n 0 1006.1n {vdd} 1500n {vdd} 1500.1n 0)
+rclk clk_source clk 50
+
+* Quiet input, tap 8
 xthreshold thp thn 0 threshold
 vemfp emfp 0 0
 vemfn emfn 0 0
@@ -25,7 +29,7 @@ xbuf0 sel0 sel0_in vdd 0 sg13g2_buf_1
 xbuf1 sel1 sel1_in vdd 0 sg13g2_buf_1
 xbuf2 sel2 sel2_in vdd 0 sg13g2_buf_1
 xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
-xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss_mix 0 uwb_rx_core
+xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn 0 uwb_rx_core
 
 .save i(vlna) i(vbias) i(vmix) i(vdyn)
 .tran 0.5n 2u 0 1n
@@ -37,8 +41,8 @@ run
 let total = -(i(vlna) + i(vbias) + i(vmix) + i(vdyn))
 let lna = -i(vlna)
 
-* Take the second bit: LNA on, then off with clk high after a launched edge, then clk low
-meas tran lna_on avg lna from=1.009u to=1.013u
+* Take the settled LNA current, then the off current with clk high after a launched edge, then clk low
+meas tran lna_on avg lna from=250n to=290n
 meas tran clk_high avg total from=1.40u to=1.49u
 meas tran clk_low avg total from=1.90u to=1.99u
 

@@ -28,16 +28,18 @@ xthreshold thp thn 0 threshold
 xlatch outp outn thp thn lclk q qb valid vdd 0 latch
 
 .save v(outp) v(outn) v(q) v(lclk) v(vdd)
+* The decision instant is taken at 0.6 V, vdd/2 at the typical corner where this row is judged
 .tran 0.5n 14n 0 10p
 
 .control
 * Integrator output with no signal
 run
 let half = mean(v(vdd)) / 2
-meas tran quiet find v(outp,outn) when v(lclk)=0.6 rise=1
+let difference = v(outp) - v(outn)
+meas tran quiet find difference when v(lclk)=0.6 rise=1
 setplot const
 let vos = tran.quiet
-let threshold = half
+let threshold = tran.half
 
 * Bisect the input for the latch's trip
 let lo = -0.2
@@ -65,7 +67,8 @@ let mid = (lo + hi) / 2
 alterparam amp = $&mid
 reset
 run
-meas tran trip find v(outp,outn) when v(lclk)=0.6 rise=1
+let difference = v(outp) - v(outn)
+meas tran trip find difference when v(lclk)=0.6 rise=1
 setplot const
 let offset = (tran.trip - 0.020 - vos) * 1000
 let quiet_mv = vos * 1000

@@ -96,3 +96,52 @@ Turn-off kick captured by the hold
 A weak hold driver let the hold capture part of the LNA's turn-off kick. A
 stronger driver cut the input-gate step at slow from 7.1 to 3.8 mV
 (``lna_settle``).
+
+Tap delay drifting along the line
+---------------------------------
+
+With starving devices of L = 0.5 um and a decoupling capacitor on the line's
+bias, ``vbp`` had not settled 5 ns after ``en`` rose, so the step delays
+drifted by about 10 % along the line (``taps``). The starving devices are now
+0.25 um long, the capacitor is gone, and the PMOS diode runs at 1.5 times the
+reference current.
+
+Line bias in weak inversion
+---------------------------
+
+A wide bias diode in weak inversion (``vbn`` near 0.3 V) made the early
+stages several times slower than the later ones, because the bias was weak
+and sensitive at that current. The bias is back in moderate inversion.
+
+Line clearing too slow
+----------------------
+
+The first clear at tap 15 took 2.5 ns at tt because the clearing devices were
+0.5 and 0.3 um wide. They are now 1.4 and 1.2 um, with wider starving devices
+to keep the tap delay near 160 ps (``taps``: 1.27 ns at tt, 2.00 ns at slow).
+
+Mux too slow for the fixed delay
+--------------------------------
+
+A binary tree of NAND2 2:1 muxes took about 440 ps at tt, which alone broke
+the 0.5 ns fixed delay. A tree of NAND2 and NAND4 gates with a one-hot
+decoded select, the same gates on every path, takes about 225 ps.
+
+Sub-cell symbols not found
+--------------------------
+
+The Makefile set the kit name with ``?=``, so a kit name inherited from the
+shell won and xschem never found the project's sub-cell symbols. The
+Makefile now sets it outright, passes the project's symbol folder in
+``XSCHEM_USER_LIBRARY_PATH``, and fails when a netlist reports a missing
+symbol.
+
+Whole-receiver runs too slow
+----------------------------
+
+A 0.9 us whole-receiver run took 172 CPU seconds at tt with ``reltol=1e-4``,
+which put the 5 us link run near 16 minutes against the 12 minute budget.
+Device evaluation dominated (about 400 PSP devices, 270 of them in the delay
+line). ``reltol`` is back at its default, which cut the same run to a third,
+and the monocycle PWL uses 50 ps steps, because each PWL corner is a time point
+that ngspice must hit.

@@ -1,14 +1,14 @@
 * uwb_rx top cell
 
 * Receiver with a supply pin for each block group, for power shares
-.subckt uwb_rx_core rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss_mix vss
+.subckt uwb_rx_core rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss
 
 * Bias and LNA
 xbias en vbn vbmix vdd_bias vss lna_bias
 xlna rfp rfn lnap lnan vbn en vdd_lna vss lna
 
 * Correlator and decision
-xmix lnap lnan tmpl rstb intp intn vbmix vdd_mix vss_mix mixint
+xmix lnap lnan tmpl rstb intp intn vbmix vdd_mix vss mixint
 xlatch intp intn thp thn lclk q qb valid vdd_dyn vss latch
 
 * Template timing
@@ -18,5 +18,5 @@ xseq clk done rstb lclk vdd_dyn vss seq
 .ends uwb_rx_core
 
 .subckt uwb_rx rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd vss
-xcore rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd vdd vdd vdd vss vss uwb_rx_core
+xcore rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd vdd vdd vdd vss uwb_rx_core
 .ends uwb_rx

@@ -10,7 +10,7 @@ from .waves import read_wrdata
 BIT_PERIOD = 1e-6
 WARM_UP = 2
 SUPPLIES = {"lna": "i(vlna)", "bias": "i(vbias)", "mix": "i(vmix)", "dyn": "i(vdyn)"}
-DISCHARGE = "i(vmixgnd)"
+SWITCHES = ["@n.xdut.xmix.xm3.nsg13_lv_nmos[ids]", "@n.xdut.xmix.xm4.nsg13_lv_nmos[ids]"]
 TMPL = "v(xdut.tmpl)"
 
 
@@ -27,8 +27,8 @@ def main():
     bits = [0] * WARM_UP + [1, 0]
 
     # Run one bit and one zero bit after the warm-up
-    vectors = list(SUPPLIES.values()) + [DISCHARGE, TMPL]
-    body = receiver.frame(stimulus.differential_sources(bits, BIT_PERIOD, aligned["delay"]), BIT_PERIOD, split=True)
+    vectors = list(SUPPLIES.values()) + SWITCHES + [TMPL]
+    body = receiver.frame(stimulus.differential_sources(bits, BIT_PERIOD, aligned["delay"]), BIT_PERIOD, len(bits), split=True)
     body += receiver.fixed_select(receiver.ALIGNED_TAP)
     body += receiver.transient(len(bits) * BIT_PERIOD, vectors, "power.txt")
     _, seconds = spice.run(setting, "power", spice.deck(setting, "power at 1 Mb/s", body))
@@ -43,9 +43,9 @@ def main():
         raise spice.SimulationError("the power run ended early")
     shares = {name: -setting.vdd * charge(t, data[vector][keep]) / span for name, vector in SUPPLIES.items()}
 
-    # Split the correlator's discharge by the template
+    # Split the correlator's discharge, the current of its template switches, by the template
     inside = data[TMPL][keep] > setting.vdd / 2
-    discharge = data[DISCHARGE][keep]
+    discharge = sum(data[name][keep] for name in SWITCHES)
     in_template = charge(t, discharge, inside)
     outside = charge(t, discharge, ~inside)
 

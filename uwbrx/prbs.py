@@ -16,7 +16,7 @@ def decision_run(setting, name, bits, select, delay):
     """One run; the latch output and the integrator difference at each decision."""
     tbit = receiver.BIT_PERIOD
     vectors = ["v(clk)", "v(q)", receiver.LCLK, receiver.INTP, receiver.INTN]
-    body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), tbit)
+    body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), tbit, len(bits))
     body += select + receiver.transient(len(bits) * tbit, vectors, f"{name}.txt")
     _, seconds = spice.run(setting, name, spice.deck(setting, name, body))
     data = read_wrdata(setting.folder / f"{name}.txt", ["time"] + vectors)

@@ -8,6 +8,10 @@ from .waves import crossings, read_wrdata
 BIT_PERIOD = 100e-9
 ALIGNED_TAP = 8
 RESET_BITS = 2
+ENABLE_WIDTH = 14e-9
+
+# The first bit keeps en high this long, past the slowest cold wake-up of the LNA bias
+POWER_UP = 94e-9
 
 # Lobe of lnap - lnan that must read as a one, by the sign chain of the top cell
 ONE_LOBE = 1
@@ -21,7 +25,23 @@ INTN = "v(xdut.xcore.intn)"
 LCLK = "v(xdut.xcore.lclk)"
 
 
-def frame(stimulus_text, tbit, split=False):
+def timer(bits, tbit, power_up=POWER_UP):
+    """System timer through 50 ohm with 100 ps edges: en from 0 to 14 ns, clk from 6 ns to half the bit."""
+    edge = 100e-12
+    points = [(0.0, 0)]
+    for index in range(bits):
+        start = index * tbit
+        width = power_up if index == 0 else ENABLE_WIDTH
+        points += [(start + edge, 1), (start + width, 1), (start + width + edge, 0)]
+    pairs = " ".join(f"{t:.5e} {{{level}*vdd}}" for t, level in points)
+    return f"""ven en_source 0 pwl({pairs})
+ren en_source en 50
+vclk clk_source 0 pulse(0 {{vdd}} 6n 100p 100p {tbit / 2 - 6.1e-9:.5e} {tbit:.5e})
+rclk clk_source clk 50
+"""
+
+
+def frame(stimulus_text, tbit, bits, split=False):
     """Supplies, timer, threshold, source network and the receiver.
 
     With split, the receiver's block groups get supplies of their own, and its
@@ -32,14 +52,12 @@ def frame(stimulus_text, tbit, split=False):
 vbias vdd_bias 0 {vdd}
 vmix vdd_mix 0 {vdd}
 vdyn vdd_dyn 0 {vdd}
-vmixgnd vss_mix 0 0
-xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn vss_mix 0 uwb_rx_core"""
+xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn 0 uwb_rx_core"""
     else:
         receiver = "xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd 0 uwb_rx"
     return f"""
 vsupply vdd 0 {{vdd}}
-xtimer en clk 0 timer tbit={tbit:g}
-xthreshold thp thn 0 threshold
+{timer(bits, tbit)}xthreshold thp thn 0 threshold
 {stimulus_text}
 xlegp emfp rfp 0 rf_leg
 xlegn emfn rfn 0 rf_leg
@@ -109,7 +127,7 @@ wrdata {data_file} {saves}
 
 def template_centre(setting, tap=ALIGNED_TAP, bits=3):
     """Centre of the template at a tap, from the start of its bit (first short run)."""
-    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), BIT_PERIOD)
+    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), BIT_PERIOD, bits)
     body += fixed_select(tap) + transient(bits * BIT_PERIOD, ["v(clk)", TMPL], "centre.txt")
     _, seconds = spice.run(setting, "centre", spice.deck(setting, "template centre", body))
     data = read_wrdata(setting.folder / "centre.txt", ["time", TMPL])
@@ -126,7 +144,7 @@ def template_centre(setting, tap=ALIGNED_TAP, bits=3):
 def lobe_delay(setting, bits=3, placed=8e-9):
     """Delay from a source pulse's centre to the one-lobe peak at the LNA outputs (second short run)."""
     pattern = [0] * (bits - 1) + [1]
-    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), BIT_PERIOD)
+    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), BIT_PERIOD, bits)
     body += fixed_select(ALIGNED_TAP) + transient(bits * BIT_PERIOD, [LNAP, LNAN], "lobe.txt")
     _, seconds = spice.run(setting, "lobe", spice.deck(setting, "lobe delay", body))
     data = read_wrdata(setting.folder / "lobe.txt", ["time", LNAP, LNAN])

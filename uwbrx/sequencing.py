@@ -14,7 +14,7 @@ def main():
 
     # Run three bits at each tap with no signal
     vectors = ["v(clk)", receiver.TMPL, receiver.LCLK]
-    body = receiver.frame(stimulus.differential_sources([0] * len(TAPS), tbit, 10e-9), tbit)
+    body = receiver.frame(stimulus.differential_sources([0] * len(TAPS), tbit, 10e-9), tbit, len(TAPS))
     body += receiver.stepped_select(TAPS, tbit)
     body += receiver.transient(len(TAPS) * tbit, vectors, "sequencing.txt")
     _, seconds = spice.run(setting, "sequencing", spice.deck(setting, "sequencing", body))
