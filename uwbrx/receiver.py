@@ -28,11 +28,11 @@ LCLK = "v(xdut.xcore.lclk)"
 def timer(bits, tbit, power_up=POWER_UP):
     """System timer through 50 ohm with 100 ps edges: en from 0 to 14 ns, clk from 6 ns to half the bit."""
     edge = 100e-12
-    points = [(0.0, 0)]
+    points = []
     for index in range(bits):
         start = index * tbit
         width = power_up if index == 0 else ENABLE_WIDTH
-        points += [(start + edge, 1), (start + width, 1), (start + width + edge, 0)]
+        points += [(start, 0), (start + edge, 1), (start + width, 1), (start + width + edge, 0)]
     pairs = " ".join(f"{t:.5e} {{{level}*vdd}}" for t, level in points)
     return f"""ven en_source 0 pwl({pairs})
 ren en_source en 50
