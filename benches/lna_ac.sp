@@ -81,5 +81,10 @@ echo "out_dc_mv = $&op1.out_dc_mv"
 echo "vbn_mv = $&op1.vbn_mv"
 echo "vbmix_mv = $&op1.vbmix_mv"
 echo "discharge_ua = $&op1.discharge_ua"
+
+* Keep the gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata lna_gain.txt gain
 .endc
 .end

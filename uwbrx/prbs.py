@@ -37,6 +37,8 @@ def main():
                                    receiver.stepped_select(sweep_taps, receiver.BIT_PERIOD), aligned["delay"])
     seconds += spent
     sweep = sweep[WARM_UP:]
+    np.savetxt(setting.folder / "sweep.csv", np.column_stack([np.arange(TAPS), sweep * 1e3]), delimiter=",",
+               header="tap,output_mv", comments="", fmt=["%d", "%.3f"])
     print("sweep mV by tap " + " ".join(f"{level * 1e3:.1f}" for level in sweep), flush=True)
 
     # Decode the PRBS at the aligned tap

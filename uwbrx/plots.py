@@ -1,0 +1,76 @@
+# Datasheet plots from signoff run folders
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .waves import read_wrdata
+
+CORNERS = ("tt", "slow", "fast")
+
+
+def find(root, bench, corner, name):
+    """The newest file of a bench at a corner below root."""
+    found = sorted(Path(root).glob(f"**/{bench}/{corner}/{name}"), key=lambda path: path.stat().st_mtime)
+    if not found:
+        raise FileNotFoundError(f"no {name} of bench {bench} at {corner} below {root}")
+    return found[-1]
+
+
+def lna_gain(root, out):
+    """LNA gain over the band at each corner."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        data = read_wrdata(find(root, "lna_ac", corner, "lna_gain.txt"), ["frequency", "gain"])
+        axes.plot(data["frequency"] / 1e6, data["gain"], label=corner)
+    axes.axhline(14, color="grey", linestyle="--", linewidth=1, label="limit")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title("LNA loaded by mixint, schematic")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "lna_gain.png")
+    plt.close(figure)
+
+
+def tap_sweep(root, out):
+    """Integrator output at the decision against tap, one pulse a tap."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        data = np.loadtxt(find(root, "prbs", corner, "sweep.csv"), delimiter=",", skiprows=1, ndmin=2)
+        axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
+    axes.axhline(20, color="grey", linestyle="--", linewidth=1, label="threshold")
+    axes.set_xlabel("tap")
+    axes.set_ylabel("outp - outn at decision (mV)")
+    axes.set_title("Single-pulse tap sweep, schematic")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "tap_sweep.png")
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots")
+    parser.add_argument("root", help="folder that holds signoff's run folders")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    options = parser.parse_args()
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Draw each plot from the newest runs
+    for draw in (lna_gain, tap_sweep):
+        print(f"drawing {draw.__name__}", flush=True)
+        draw(options.root, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

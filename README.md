@@ -1,0 +1,109 @@
+# uwb_rx
+
+uwb_rx is the receive front end of an impulse-UWB radio on IHP SG13G2, built from sg13_lv devices on
+one 1.2 V supply (1.08 to 1.32 V, -20 to 85 C). It detects on-off-keyed Gaussian monocycles near
+400 MHz at 30 mVpp and draws almost nothing between them. A duty-cycled LNA feeds a clocked correlator:
+a passive mixer, gated by a template pulse, discharges an integrating node only while the received
+pulse and the template coincide. A StrongARM latch decides each bit against a 20 mV threshold, and a
+SystemVerilog controller slides the template along a 16-tap delay line until it finds the pulse. The
+technique is the clocked correlator of T. Terada et al., "A CMOS Ultra-Wideband Impulse Radio
+Transceiver for 1-Mb/s Data Communications and 2.5-cm Range Finding", IEEE Journal of Solid-State
+Circuits, April 2006, Sections IV-A to IV-C.
+
+```
+ rfp/rfn -bond wire-> [lna] ==AC==> [mixint] --intp/intn--> [latch] --q, valid--> acq (SV, d_cosim)
+                        ^ vbn          ^ vbmix ^ tmpl ^ rstb   ^ thp/thn (bench)   ^ lclk      |
+                   [lna_bias] <- en    |       |      |                            |           |
+ clk --> [dline: 16 taps + 16:1 mux] --> [tmplgen] --tmpl, done--> [seq] --rstb, lclk          |
+              ^ sel0..sel3 <------ kit sg13g2_buf_1 x4 <------ tap[3:0] <----------------------'
+```
+
+## Results
+
+Every figure below is from a transistor-level run of the leaf cells' schematics in ngspice (no layout
+exists yet), with the controller in Verilator through d_cosim where it takes part. Each names the
+bench and corner that made it. The `signoff` run in CI holds them to the specification's limits;
+[signoff/pending](signoff/pending) lists every row that is not met and every part that is not built.
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the link at the
+typical corner: from reset, the controller locks on the preamble and the 16-bit payload is decoded,
+and the bench prints the taps by bit, the lock and the payload sent and decoded. The second runs the
+tests and the sign-off as CI does.
+
+```
+make link
+make check
+```
+
+`make check` installs the Python packages, builds the netlists and the controller library, runs
+the unit tests (`make test`), runs `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. CI calls it from `.ci/run`, which first installs the system packages.
+
+The project needs the `signoff` command, which is installed on the machine and is the project's
+sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
+`signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+To run one bench at one corner while you design:
+
+```
+make netlists cosim
+signoff sim signoff/uwb_rx.toml lna_ac --corner slow
+```
+
+## Layout of the repository
+
+| path | what it holds |
+|---|---|
+| `xschem/` | leaf cells, one xschem schematic each, with the reason for each size beside the device |
+| `spice/uwb_rx.spice` | top cell `uwb_rx`, wired by hand, and `uwb_rx_core` with a supply pin a block group |
+| `rtl/` | acquisition controller `acq.sv` and its d_cosim wrapper `acq_cosim.sv` |
+| `benches/` | ngspice decks, and `parts/frontend.inc` with the source leg and the threshold reference |
+| `uwbrx/` | Python: stimulus writer, whole-receiver benches (`link`, `prbs`, `power`, `sequencing`) and measurements |
+| `tests/` | pytest tests of the measurements and the controller; `tests/cases/` holds their inputs |
+| `signoff/` | the signoff configuration, the copy of the locked limits, and the pending list |
+| `doc/` | datasheet, design review table, design failure log |
+
+## Cells
+
+| cell | ports | function |
+|---|---|---|
+| `lna` | `rfp rfn outp outn vbn en vdd vss` | differential cascode with PMOS triode loads, MIM input coupling, enable switching of cascode and load |
+| `lna_bias` | `en vbn vbmix vdd vss` | LNA mirror from one VGS across a resistor, peaking source for `vbmix`, holds on both biases |
+| `mixint` | `inp inn tmpl rstb outp outn vbmix vdd vss` | clocked correlator: precharged integrating MIMs discharged through a gated pair |
+| `latch` | `inp inn thp thn lclk q qb valid vdd vss` | StrongARM with a signal pair and a threshold pair on separate tails, NOR set-reset output |
+| `dline` | `in sel0 sel1 sel2 sel3 en out vdd vss` | 16 taps of two current-starved inverters, own mirror, NAND2/NAND4 16:1 mux |
+| `tmplgen` | `in tmpl done vdd vss` | `tmpl = in AND NOT(delayed in)`, `done` at the template's end |
+| `seq` | `clk done rstb lclk vdd vss` | `rstb` from `clk`, `lclk` set by the rising edge of `done` while `clk` is high |
+
+The controller `acq` has ports `clk rst_n rx tap[3:0] locked`. It samples `rx` on the rising edge of
+its clock, which the benches feed from the bit clock through a kit inverter, so it samples `q` at the
+falling edge of `clk`. Its tap register changes 2 ns after that edge, while the line is idle.
+
+## Benches
+
+Whole-receiver benches are Python command benches, because each first sets the bench delay from two
+short runs at its corner (the template centre of tap 8, then the lag of the LNA's one lobe), so that
+the one lobe peaks at the centre of tap 8's template. The first bit holds `en` high for 94 ns, past
+the slowest cold wake-up of the LNA bias, and the controller is held in reset for two bits.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `link` | reset, 32 preamble ones, 16 PRBS payload bits at 10 Mb/s, controller in the loop | `lock_pulses`, `tap_error`, `first_tap`, `last_tap`, `locked_tap`, `payload_correct`, `cpu_s` |
+| `prbs` | single-pulse tap sweep, then 64 PRBS bits at tap 8 | `bits_correct`, `one_level_mv`, `zero_level_mv`, `sweep_aligned_mv`, `sweep_negative_mv`, `cpu_s` |
+| `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
+| `off` | `en` low with `clk` high after a launched edge, then with `clk` low | `ratio_pct` (the larger of the two against the LNA's on current) |
+| `offset` | integrator and latch, trip found by bisection, 30 seeds | `offset_mv` |
+| `sequencing` | taps 0, 8 and 15, three bits each | `early_lclk` |
+| `lna_ac` | LNA loaded by `mixint`, source network | `gain_min_db`, headroom of input and cascode devices |
+| `lna_settle` | third enable after a 1 us off time | `gain_error_db`, `wake_cold_ns`, `gate_step_mv` |
+| `taps` | delay line, all 16 taps | `delay_ps`, `tap0_ps`, `clear_ps` |
+| `latch`, `tmplgen`, `seq_check`, `dline_hold` | block checks | trip point, template width, strobe order, held line nodes |
+
+## Packages
+
+The Python packages are numpy, scipy, matplotlib and pytest, from `requirements.txt`. ngspice,
+xschem, Verilator, Icarus Verilog and the IHP kit come with the machine.
