@@ -1,5 +1,4 @@
 dline hold with en low
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, the line on its own source
 vline vdd_line 0 {vdd}

@@ -42,10 +42,10 @@ let vos = tran.quiet
 let threshold = tran.half
 
 * Bisect the input for the latch's trip
-let lo = -0.2
-let hi = 0.2
+let lo = -0.8
+let hi = 0.8
 let step = 0
-while step < 14
+while step < 16
   setplot const
   let mid = (lo + hi) / 2
   alterparam amp = $&mid
@@ -61,8 +61,16 @@ while step < 14
   let step = step + 1
 end
 
-* Integrator output at the trip
+* Integrator output at the trip, which must lie inside the range searched
 setplot const
+if lo < -0.79
+  echo "Error: the trip lies below the range searched"
+  quit 1
+end
+if hi > 0.79
+  echo "Error: the trip lies above the range searched"
+  quit 1
+end
 let mid = (lo + hi) / 2
 alterparam amp = $&mid
 reset

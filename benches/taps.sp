@@ -1,5 +1,4 @@
 dline tap delays
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param bit0=0 bit1=0 bit2=0 bit3=0
 

@@ -25,7 +25,31 @@ exists yet), with the controller in Verilator through d_cosim where it takes par
 bench and corner that made it. The `signoff` run in CI holds them to the specification's limits;
 [signoff/pending](signoff/pending) lists every row that is not met and every part that is not built.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| `prbs_decode` | 64 of 64 bits | 64 | 64 | 64 | `prbs` | met |
+| `lock_pulses` | 32 pulses or fewer | 18 | 14 | 19 | `link` | met |
+| `lock_tap_error` | 1 tap or less | 0 | 1 | 0 | `link` | met |
+| `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | met |
+| `lna_gain` | 14 dB or more | 19.8 dB | 19.3 dB | 19.7 dB | `lna_ac` | met |
+| `lna_settle` | 1 dB or less | 0.84 dB | 1.83 dB | 1.23 dB | `lna_settle` | missed at slow and fast |
+| `off_current` | 1 % or less, fast | | | 0.033 % | `off` | met |
+| `offset_sigma` | 6 mV or less, 30 seeds | 15.7 mV | | | `offset` | missed; schematic, not the extracted core |
+| `power_1mbps` | 120 uW or less, tt | 40.3 uW | | | `power` | met |
+| `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | met |
+| `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | missed at slow and fast |
+| `sequencing` (own) | 0 early strobes, tt and slow | 0 | 0 | | `sequencing` | met |
+| `latch_threshold` (own) | 17 to 23 mV | 19.5 mV | 18.2 mV | 22.1 mV | `latch` | met |
+| `template_width` (own) | 0.8 to 1.4 ns | 1.00 ns | 1.38 ns | 0.86 ns | `tmplgen` | met |
+| `strobe_order` (own) | 0 strobes | 0 | 0 | 0 | `seq_check` | met |
+| `model_agreement`, `logic_bench`, `logic_reset`, `flow_*` | | | | | | not built yet |
+
+The CPU time of the long runs (review item R1) was 717 s for `link` and 700 s for `prbs` at tt,
+and 789 s and 695 s at slow, on one thread each with six runs sharing the machine. The whole
+`signoff run` took 17 minutes on 8 cores. The single-pulse tap sweep peaks at tap 8 at every corner
+(39.0, 22.3 and 47.1 mV at tt, slow and fast), and its largest negative output is -24.1, -14.5 and
+-27.1 mV, so the dominant lobe reads as a one. The one-level at slow is only 2 mV above the
+threshold, which `signoff/pending` lists against its 40 mV budget.
 
 ## Getting started
 
