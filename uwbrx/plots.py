@@ -23,6 +23,18 @@ def find(root, bench, corner, name):
     return found[-1]
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    """Label, grid and save one plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def lna_gain(root, out):
     """LNA gain over the band at each corner."""
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -30,14 +42,7 @@ def lna_gain(root, out):
         data = read_wrdata(find(root, "lna_ac", corner, "lna_gain.txt"), ["frequency", "gain"])
         axes.plot(data["frequency"] / 1e6, data["gain"], label=corner)
     axes.axhline(14, color="grey", linestyle="--", linewidth=1, label="limit")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("differential gain (dB)")
-    axes.set_title("LNA loaded by mixint, schematic")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "lna_gain.png")
-    plt.close(figure)
+    finish(figure, axes, "frequency (MHz)", "differential gain (dB)", "LNA loaded by mixint, schematic", out / "lna_gain.png")
 
 
 def tap_sweep(root, out):
@@ -47,14 +52,7 @@ def tap_sweep(root, out):
         data = np.loadtxt(find(root, "prbs", corner, "sweep.csv"), delimiter=",", skiprows=1, ndmin=2)
         axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
     axes.axhline(20, color="grey", linestyle="--", linewidth=1, label="threshold")
-    axes.set_xlabel("tap")
-    axes.set_ylabel("outp - outn at decision (mV)")
-    axes.set_title("Single-pulse tap sweep, schematic")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "tap_sweep.png")
-    plt.close(figure)
+    finish(figure, axes, "tap", "outp - outn at decision (mV)", "Single-pulse tap sweep, schematic", out / "tap_sweep.png")
 
 
 def main():
