@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim test signoff check link clean
+.PHONY: all setup netlists cosim test signoff check link plots clean
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -25,6 +25,10 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/
 	@! grep -H 'IS MISSING' $@ || { echo "$@ lacks a symbol"; rm -f $@; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
+
+# Datasheet plots from the last full signoff run
+plots:
+	python3 -m uwbrx.plots build/signoff/uwb_rx --out doc
 
 clean:
 	rm -rf build

@@ -164,6 +164,9 @@ template and strobe gates) 4.8 uW (``power``). The correlator's template switche
 the template is high and 0.5 fC in the rest of the two bits, so the correlator draws its charge
 while the template is high, as the technique intends.
 
+The two plots are drawn by ``make plots`` (``uwbrx/plots.py``) from the full ``signoff run`` of the
+schematic.
+
 .. image:: lna_gain.png
 
 .. image:: tap_sweep.png
