@@ -66,3 +66,4 @@ check: setup
 link: setup
 	$(MAKE) -j4 netlists cosim
 	signoff sim signoff/uwb_rx.toml link --corner tt
+	@grep -h "taps by bit\|decisions\|payload sent\|did not lock" build/signoff/uwb_rx.sim.link/spec/link/tt/command.log

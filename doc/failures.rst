@@ -145,3 +145,47 @@ Device evaluation dominated (about 400 PSP devices, 270 of them in the delay
 line). ``reltol`` is back at its default, which cut the same run to a third,
 and the monocycle PWL uses 50 ps steps, because each PWL corner is a time point
 that ngspice must hit.
+
+Whole-receiver benches on an unsettled LNA
+------------------------------------------
+
+The LNA bias charges its holds only while ``en`` is high, and its cold wake-up
+takes 45 to 85 ns of enable time (``lna_settle``). With 14 ns of enable a bit,
+two warm-up bits left the LNA far from settled: the lobe at its outputs was
+4 mV instead of about 130 mV in the alignment run, and the 1 Mb/s power run
+read 7.5 uW for the LNA. The first bit of every whole-receiver bench now holds
+``en`` high for 94 ns, and the datasheet asks for the same after power-up.
+
+Off-state ratio against an unsettled LNA current
+------------------------------------------------
+
+The first ``off`` bench took the LNA's on current in the second bit at 1 Mb/s,
+before the bias had settled, and read 0.69 mA instead of 2.62 mA at fast. That
+made the off-state ratio look four times worse. The bench now enables for
+300 ns first and takes the settled current.
+
+Enable ramping between pulses
+-----------------------------
+
+The first PWL timer gave each enable pulse a rising point but no low point at
+the start of its bit, so ``en`` ramped slowly from one pulse to the next and
+the 1 Mb/s power run read 682 uW. Each bit now starts with an explicit low
+point, and ``tests/test_receiver.py`` checks ``en`` between pulses.
+
+Correlator charge read at the ground pin
+----------------------------------------
+
+Splitting the correlator's ground current by the template showed as much
+charge outside the template as inside it. The ground pin also carries the
+displacement current of the integrating capacitors when the precharge refills
+them. The ``power`` bench now integrates the drain current of the two template
+switches: 37.2 fC while the template is high against 0.5 fC outside it.
+
+Offset search range too narrow
+------------------------------
+
+The first ``offset`` bench searched the input over plus and minus 0.2 V, which
+reaches only about 25 mV at the integrator output. Latch trip points beyond
+that were clipped to the edge of the range and gave 15.7 mV sigma. The range is
+now plus and minus 0.8 V, and a trip at either edge fails the run. The same 30
+seeds then gave 29.4 mV sigma.

@@ -20,10 +20,12 @@ Circuits, April 2006, Sections IV-A to IV-C.
 
 ## Results
 
-Every figure below is from a transistor-level run of the leaf cells' schematics in ngspice (no layout
-exists yet), with the controller in Verilator through d_cosim where it takes part. Each names the
-bench and corner that made it. The `signoff` run in CI holds them to the specification's limits;
-[signoff/pending](signoff/pending) lists every row that is not met and every part that is not built.
+Every figure below comes from the CI run of this revision (`make check` on a clean clone, which ran
+`signoff run signoff/uwb_rx.toml`): transistor-level ngspice runs of the leaf cells' schematics, with
+estimated wire loads, and the controller in Verilator through d_cosim where it takes part. No layout
+exists yet, so nothing is from an extracted netlist, and the real-number model is not built. Each
+figure names its bench. The verdict of that run was `SIGNOFF OPEN`: every row that is not met is on
+[signoff/pending](signoff/pending), with every part that is not built yet.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -34,7 +36,7 @@ bench and corner that made it. The `signoff` run in CI holds them to the specifi
 | `lna_gain` | 14 dB or more | 19.8 dB | 19.3 dB | 19.7 dB | `lna_ac` | met |
 | `lna_settle` | 1 dB or less | 0.84 dB | 1.83 dB | 1.23 dB | `lna_settle` | missed at slow and fast |
 | `off_current` | 1 % or less, fast | | | 0.033 % | `off` | met |
-| `offset_sigma` | 6 mV or less, 30 seeds | 15.7 mV | | | `offset` | missed; schematic, not the extracted core |
+| `offset_sigma` | 6 mV or less, 30 seeds | 29.4 mV | | | `offset` | missed; schematic, not the extracted core |
 | `power_1mbps` | 120 uW or less, tt | 40.3 uW | | | `power` | met |
 | `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | met |
 | `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | missed at slow and fast |
@@ -44,12 +46,12 @@ bench and corner that made it. The `signoff` run in CI holds them to the specifi
 | `strobe_order` (own) | 0 strobes | 0 | 0 | 0 | `seq_check` | met |
 | `model_agreement`, `logic_bench`, `logic_reset`, `flow_*` | | | | | | not built yet |
 
-The CPU time of the long runs (review item R1) was 717 s for `link` and 700 s for `prbs` at tt,
-and 789 s and 695 s at slow, on one thread each with six runs sharing the machine. The whole
-`signoff run` took 17 minutes on 8 cores. The single-pulse tap sweep peaks at tap 8 at every corner
-(39.0, 22.3 and 47.1 mV at tt, slow and fast), and its largest negative output is -24.1, -14.5 and
--27.1 mV, so the dominant lobe reads as a one. The one-level at slow is only 2 mV above the
-threshold, which `signoff/pending` lists against its 40 mV budget.
+The CPU time of the long runs (review item R1) was 776 s for `link` and 777 s for `prbs` at tt,
+and 829 s and 774 s at slow, one thread each with eight runs sharing the machine, against a budget
+of 12 minutes. The whole CI run took 17.5 minutes on 8 cores. The single-pulse tap sweep peaks at
+tap 8 at every corner (39.0, 22.3 and 47.1 mV at tt, slow and fast), and its largest negative
+output is -24.1, -14.5 and -27.1 mV, so the dominant lobe reads as a one. The one-level at slow is
+only 2 mV above the threshold, which `signoff/pending` lists against its 40 mV budget.
 
 ## Getting started
 
