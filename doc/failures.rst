@@ -27,7 +27,7 @@ Template 1.55 ns wide at slow
 
 The inverter that squares the slow RC edge of the template delay tripped late
 at ss and 1.08 V (``tmplgen`` bench). A strong-PMOS inverter made the spread
-worse. A strong-NMOS inverter (8 um / 1.2 um), whose trip point sits near the
+worse. A strong-NMOS inverter (an 8 um NMOS against a 1.2 um PMOS), whose trip point sits near the
 NMOS threshold and so offsets the slower RC, together with a smaller delay
 resistor (5.8 kohm), gives 1.38 ns at slow and 0.86 ns at fast.
 

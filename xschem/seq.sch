@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l8 lab=clkb}
 C {lab_pin.sym} -20 200 0 0 {name=l9 lab=clk}
 C {lab_pin.sym} 20 200 0 0 {name=l10 lab=vdd}
-T {rstb buffer: drives the two precharge PMOS gates, about 10 fF} 40 160 0 0 0.2 0.2 {}
+T {rstb buffer: drives the two precharge PMOS gates, about 10 fF; two stages, PMOS twice the NMOS for equal edges} 40 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=clkb}
 C {lab_pin.sym} 20 430 0 0 {name=l12 lab=vss}
@@ -48,6 +48,8 @@ C {lab_pin.sym} 920 430 0 0 {name=l32 lab=ax}
 C {lab_pin.sym} 880 400 0 0 {name=l33 lab=clk}
 C {lab_pin.sym} 920 400 0 0 {name=l34 lab=vss}
 T {arm: armb = not(clk and (doneb or arm))} 940 360 0 0 0.2 0.2 {}
+T {0.5 um pull-downs, 1 um pull-ups in series: they load only the fire gate, no speed needed} 940 700 0 0 0.2 0.2 {}
+T {done and arm inverters: minimum, one gate load each} 600 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNa2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l35 lab=ax}
 C {lab_pin.sym} 920 630 0 0 {name=l36 lab=vss}
@@ -89,6 +91,7 @@ C {lab_pin.sym} 1620 430 0 0 {name=l64 lab=fx}
 C {lab_pin.sym} 1580 400 0 0 {name=l65 lab=clk}
 C {lab_pin.sym} 1620 400 0 0 {name=l66 lab=vss}
 T {fire: fireb = not(clk and (done and arm or lclk))} 1640 360 0 0 0.2 0.2 {}
+T {1 um series pull-downs: the done-to-lclk path, about 0.18 ns at tt} 1640 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNf2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l67 lab=fx}
 C {lab_pin.sym} 1620 630 0 0 {name=l68 lab=fy}
