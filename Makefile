@@ -4,10 +4,12 @@ SHELL := /bin/bash
 CELLS := lna lna_bias mixint latch dline tmplgen seq
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LAYOUTS := mixint
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim test signoff check link plots clean
+.PHONY: all setup netlists cosim layout layout-plots test signoff check link plots clean
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -25,6 +27,21 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/
 	@! grep -H 'IS MISSING' $@ || { echo "$@ lacks a symbol"; rm -f $@; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
+
+# Drawn core cells, written as GDS by Magic
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+# Pictures of the drawn cells for the documents
+layout-plots: layout
+	for cell in $(LAYOUTS); do \
+	  klayout -zz -r doc/layout_plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done
 
 # Datasheet plots from the last full signoff run
 plots:
@@ -48,7 +65,7 @@ test:
 	python3 -m pytest -q tests
 
 # Sign off every configuration, then show what is still open
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -58,7 +75,7 @@ signoff: netlists cosim
 
 # Everything CI runs
 check: setup
-	$(MAKE) -j4 netlists cosim
+	$(MAKE) -j4 netlists cosim layout
 	$(MAKE) test
 	$(MAKE) signoff
 
