@@ -53,10 +53,11 @@ def main():
         props.dither_pattern = 5 if layer in (67, 126, 36) else 2
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
+    # Frame the top cell with a small margin
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
 
     # Write the picture at a fixed width, height from the aspect ratio
-    box = view.box()
     height = int(width * box.height() / box.width()) + 1
     view.save_image(png, width, height)
     print(f"layout_plot: wrote {png} ({width} x {height})")
