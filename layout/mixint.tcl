@@ -70,8 +70,10 @@ set pad_sw [gate_y $unit_sw]
 set pad_reach [expr {max($pad_dis, $pad_sw) + 0.145}]
 set channel [expr {2.5 * $track_pitch + 0.1 + 0.35}]
 set y_row [expr {$channel + $pad_reach}]
+# Track order reads the same from either end with A and B swapped, so
+# every net of A has the mirror neighbours of its twin in B.
 set tracks {}
-foreach net {tp tn gp gn outn outp} index {0 1 2 3 4 5} {
+foreach net {tp gn outn outp gp tn} index {0 1 2 3 4 5} {
     dict set tracks $net [expr {(2.5 - $index) * $track_pitch}]
 }
 set y_rail [expr {$y_row + $pad_reach + 0.35}]
@@ -245,16 +247,18 @@ foreach side {1 -1} net {gp gn} {
 # Bias line across the lower heads
 wire m2 0.26 [expr {-$x_res}] [expr {-$y_head}] $x_res [expr {-$y_head}]
 
-# Integrating nodes: Metal4 track out to a stack up to TopMetal1, then
-# TopMetal1 onto the integrating capacitor's top plate
+# Integrating nodes: Metal4 track out, Metal5 down to a common height,
+# then TopVia1 and TopMetal1 onto the integrating capacitor's top plate
 set int_top [expr {$y_int_top - 0.8}]
+set y_top_via [expr {[dict get $tracks tn] + 0.2}]
 foreach side {1 -1} net {outn outp} {
     set xe [expr {$side * $x_exit}]
     set yt [dict get $tracks $net]
-    via via4 $xe $yt h 0.41
-    via via5 $xe $yt
+    via via4 $xe $yt h v
+    wire m5 0.4 $xe [expr {$yt + 0.2}] $xe $y_top_via
+    via via5 $xe $y_top_via
     set x_far [expr {$side * ($x_plate - ([lindex $int_box 2] - [lindex $int_box 0]) / 2.0)}]
-    rect m6 [expr {$xe + $side * 0.82}] [expr {$yt + 0.82}] $x_far [expr {$int_top - 0.6}]
+    rect m6 [expr {$xe + $side * 0.82}] [expr {$y_top_via + 0.82}] $x_far [expr {$int_top - 0.6}]
 }
 
 # Integrating capacitor bottom plates to the lower substrate rail
