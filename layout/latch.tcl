@@ -180,11 +180,18 @@ foreach row $rows row_tracks $tracks {
 set row_count $index
 set y_top $y
 
-# Trunk columns to the right of the widest row
+# Trunk columns: at the x given, or else in turn to the right of the widest row
 set x_trunk [expr {$x_end + 0.5}]
-foreach net $trunks {
-    set trunk_x($net) $x_trunk
-    set x_trunk [expr {$x_trunk + 0.5}]
+set trunk_nets {}
+foreach entry $trunks {
+    set net [lindex $entry 0]
+    lappend trunk_nets $net
+    if {[llength $entry] > 1} {
+        set trunk_x($net) [lindex $entry 1]
+    } else {
+        set trunk_x($net) $x_trunk
+        set x_trunk [expr {$x_trunk + 0.5}]
+    }
 }
 
 # Tracks on Metal3, out to the net's trunk where it has one
@@ -197,7 +204,8 @@ for {set index 0} {$index < $row_count} {incr index} {
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {[lindex $xs end] + 0.15}]
         if {[info exists trunk_x($net)]} {
-            set x2 [expr {$trunk_x($net) + 0.15}]
+            set x1 [expr {min($x1, $trunk_x($net) - 0.15)}]
+            set x2 [expr {max($x2, $trunk_x($net) + 0.15)}]
             via via3 $trunk_x($net) $track_y($index,$net) h v
             lappend trunk_y($net) $track_y($index,$net)
         }
@@ -207,7 +215,7 @@ for {set index 0} {$index < $row_count} {incr index} {
 }
 
 # Trunks on Metal4
-foreach net $trunks {
+foreach net $trunk_nets {
     set ys [lsort -real $trunk_y($net)]
     wire m4 0.2 $trunk_x($net) [expr {[lindex $ys 0] - 0.15}] $trunk_x($net) [expr {[lindex $ys end] + 0.15}]
 }
