@@ -114,7 +114,8 @@ foreach row {1 -1} {
     # Tie the switch sources and the dummies to the rail
     set y_src [expr {$row * ($y_rail + $rail_h)}]
     set x_src [expr {-$x_sw - [contact_x $switch_l] + 0.15}]
-    rect m1 [expr {-$x_src}] [expr {$y - $sd_half}] $x_src [expr {$y + $sd_half}]
+    set sw_half [expr {$unit_sw / 2.0 - 0.07}]
+    rect m1 [expr {-$x_src}] [expr {$y - $sw_half}] $x_src [expr {$y + $sw_half}]
     rect m1 -0.15 $y 0.15 $y_src
     foreach side {-1 1} {
         set x [expr {$side * $x_dum}]
