@@ -64,7 +64,7 @@ set tracks [list \
     ]
 
 # Metal4 trunks to the right of the rows, for nets that leave a row
-set trunks {da db stail ttail oa ob lclk set reset qi qbi vn vb q qb valid}
+set trunks {{da 0.6} {db 9.0} stail ttail oa ob lclk set reset qi qbi vn vb q qb valid}
 
 # Ports labelled on their tracks
 set ports {inp inn thp thn lclk q qb valid}
