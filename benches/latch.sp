@@ -59,7 +59,7 @@ foreach pass 0 1
     tran 5p 3.4n 0 10p
     let qv = -1
     meas tran qv find v(q) at=3.3n
-    if qv < 0
+    if qv < -0.5
       echo "error: no q sample"
       quit 1
     end
@@ -87,6 +87,10 @@ tran 5p 6n 0 10p
 let half = $vddv / 2
 let tdec = -1
 meas tran tdec trig v(lclk) val=$&half rise=1 targ v(valid) val=$&half rise=1
+let inp_start = -1
+let inp_decided = -1
+meas tran inp_start find v(inp) when v(lclk)=$&half rise=1
+meas tran inp_decided find v(inp) when v(valid)=$&half rise=1
 let qhigh = -1
 meas tran qhigh find v(q) at=5.9n
 let vlow = -1
@@ -97,6 +101,16 @@ if tdec < 0
 end
 let decide = tdec * 1e12
 echo "decide_ps = $&decide"
+if inp_start < 0
+  echo "error: no input level at the strobe"
+  quit 1
+end
+if inp_decided < 0
+  echo "error: no input level at the decision"
+  quit 1
+end
+let kick = (inp_start - inp_decided) * 1000
+echo "kick_mv = $&kick"
 if qhigh < half
   echo "error: q not held high after precharge"
   quit 1
