@@ -298,103 +298,3 @@ C {lab_pin.sym} 4620 870 0 0 {name=l211 lab=valid}
 C {lab_pin.sym} 4620 930 0 0 {name=l212 lab=vss}
 C {lab_pin.sym} 4580 900 0 0 {name=l213 lab=a2}
 C {lab_pin.sym} 4620 900 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l215 lab=inp}
-C {lab_pin.sym} 0 1130 0 0 {name=l216 lab=vss}
-T {wire estimate, 2 fF} 20 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1100 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 1070 0 0 {name=l217 lab=inn}
-C {lab_pin.sym} 200 1130 0 0 {name=l218 lab=vss}
-T {wire estimate, 2 fF} 220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 1070 0 0 {name=l219 lab=thp}
-C {lab_pin.sym} 400 1130 0 0 {name=l220 lab=vss}
-T {wire estimate, 2 fF} 420 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 1070 0 0 {name=l221 lab=thn}
-C {lab_pin.sym} 600 1130 0 0 {name=l222 lab=vss}
-T {wire estimate, 2 fF} 620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1100 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 0 {name=l223 lab=stail}
-C {lab_pin.sym} 800 1130 0 0 {name=l224 lab=vss}
-T {wire estimate, 2 fF} 820 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1100 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 0 {name=l225 lab=ttail}
-C {lab_pin.sym} 1000 1130 0 0 {name=l226 lab=vss}
-T {wire estimate, 2 fF} 1020 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1100 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 1070 0 0 {name=l227 lab=da}
-C {lab_pin.sym} 1200 1130 0 0 {name=l228 lab=vss}
-T {wire estimate, 3 fF} 1220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1100 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 1070 0 0 {name=l229 lab=db}
-C {lab_pin.sym} 1400 1130 0 0 {name=l230 lab=vss}
-T {wire estimate, 3 fF} 1420 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1100 0 0 {name=C9 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1600 1070 0 0 {name=l231 lab=oa}
-C {lab_pin.sym} 1600 1130 0 0 {name=l232 lab=vss}
-T {wire estimate, 4 fF} 1620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1100 0 0 {name=C10 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1800 1070 0 0 {name=l233 lab=ob}
-C {lab_pin.sym} 1800 1130 0 0 {name=l234 lab=vss}
-T {wire estimate, 4 fF} 1820 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1100 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 1070 0 0 {name=l235 lab=nbias}
-C {lab_pin.sym} 2000 1130 0 0 {name=l236 lab=vss}
-T {wire estimate, 2 fF} 2020 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 1100 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2200 1070 0 0 {name=l237 lab=ref}
-C {lab_pin.sym} 2200 1130 0 0 {name=l238 lab=vss}
-T {wire estimate, 1 fF} 2220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1100 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 1070 0 0 {name=l239 lab=enb}
-C {lab_pin.sym} 2400 1130 0 0 {name=l240 lab=vss}
-T {wire estimate, 2 fF} 2420 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 1100 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2600 1070 0 0 {name=l241 lab=validb}
-C {lab_pin.sym} 2600 1130 0 0 {name=l242 lab=vss}
-T {wire estimate, 1 fF} 2620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1100 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2800 1070 0 0 {name=l243 lab=set}
-C {lab_pin.sym} 2800 1130 0 0 {name=l244 lab=vss}
-T {wire estimate, 1 fF} 2820 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 1100 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 1070 0 0 {name=l245 lab=reset}
-C {lab_pin.sym} 3000 1130 0 0 {name=l246 lab=vss}
-T {wire estimate, 1 fF} 3020 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 1100 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3200 1070 0 0 {name=l247 lab=qi}
-C {lab_pin.sym} 3200 1130 0 0 {name=l248 lab=vss}
-T {wire estimate, 1 fF} 3220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 1100 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3400 1070 0 0 {name=l249 lab=qbi}
-C {lab_pin.sym} 3400 1130 0 0 {name=l250 lab=vss}
-T {wire estimate, 1 fF} 3420 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 1100 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3600 1070 0 0 {name=l251 lab=q}
-C {lab_pin.sym} 3600 1130 0 0 {name=l252 lab=vss}
-T {wire estimate, 2 fF} 3620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3800 1100 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3800 1070 0 0 {name=l253 lab=qb}
-C {lab_pin.sym} 3800 1130 0 0 {name=l254 lab=vss}
-T {wire estimate, 2 fF} 3820 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1100 0 0 {name=C21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4000 1070 0 0 {name=l255 lab=n1}
-C {lab_pin.sym} 4000 1130 0 0 {name=l256 lab=vss}
-T {wire estimate, 1 fF} 4020 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 1100 0 0 {name=C22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4200 1070 0 0 {name=l257 lab=n2}
-C {lab_pin.sym} 4200 1130 0 0 {name=l258 lab=vss}
-T {wire estimate, 1 fF} 4220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 1100 0 0 {name=C23 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4400 1070 0 0 {name=l259 lab=a2}
-C {lab_pin.sym} 4400 1130 0 0 {name=l260 lab=vss}
-T {wire estimate, 1 fF} 4420 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 1100 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4600 1070 0 0 {name=l261 lab=valid}
-C {lab_pin.sym} 4600 1130 0 0 {name=l262 lab=vss}
-T {wire estimate, 2 fF} 4620 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4800 1100 0 0 {name=C25 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 4800 1070 0 0 {name=l263 lab=lclk}
-C {lab_pin.sym} 4800 1130 0 0 {name=l264 lab=vss}
-T {wire estimate, 4 fF} 4820 1090 0 0 0.2 0.2 {}
