@@ -2,69 +2,136 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Device sizes, as in the schematic
-set pair_w 3.0
-set pair_l 1.0
-set tail_w 4.0
-set tail_l 0.13
-set cross_n_w 2.0
-set cross_n_l 0.2
-set cross_p_w 2.0
-set cross_p_l 0.2
-set reset_w 1.0
-set reset_l 0.13
+# Device sizes, as in the schematic (width of the whole device)
+set pair_w 40.0
+set pair_l 0.13
+set pair_fingers 8
+set tail_w 6.0
+set tail_l 0.5
+set tail_fingers 2
+set diode_w 1.0
+set diode_l 0.5
+set cross_n_w 64.0
+set cross_n_l 0.5
+set cross_n_fingers 16
+set cross_p_w 12.0
+set cross_p_l 0.25
+set cross_p_fingers 4
+set precharge_w 1.0
+set reference_w 0.5
+set reference_l 7.0
+set switch_w 2.0
+set off_w 0.3
+set enable_p_w 0.5
+set enable_n_w 1.0
+set valid_inv_p_w 0.5
+set valid_inv_n_w 0.3
 set sr_p_w 0.6
 set sr_n_w 0.3
 set hold_p_w 1.0
 set hold_n_w 0.4
-set seen_w 0.5
 set buf_p_w 1.0
 set buf_n_w 0.5
+set nor_p_w 1.0
+set nor_n_w 0.3
+set nand_p_w 0.5
+set nand_n_w 0.6
+set inv_p_w 0.5
+set inv_n_w 0.3
+set valid_p_w 3.0
+set valid_n_w 0.6
 set logic_l 0.13
+
+# Fingers of two twin devices in groups of four, each device beside a
+# mirrored copy of itself, with a dummy at each end of the row. The order
+# {a b b' a'} is common-centroid; every finger then meets its neighbour
+# on a shared net.
+proc mirrored {dev} {
+    lassign $dev left gate right w l
+    return [list $right $gate $left $w $l]
+}
+proc groups {order first second count dummy} {
+    set row [list $dummy]
+    for {set i 0} {$i < $count} {incr i} {
+        foreach item $order {
+            switch $item {
+                a { lappend row $first }
+                b { lappend row $second }
+                a' { lappend row [mirrored $first] }
+                b' { lappend row [mirrored $second] }
+            }
+        }
+    }
+    lappend row $dummy
+    return $row
+}
 
 # Rows from the bottom up: kind, then devices as {left gate right w l}.
 # A device whose three nets are the row's rail is a dummy.
-set pw $pair_w
-set pl $pair_l
+set pw [expr {$pair_w / $pair_fingers}]
+set tw [expr {$tail_w / $tail_fingers}]
+set nw [expr {$cross_n_w / $cross_n_fingers}]
+set cw [expr {$cross_p_w / $cross_p_fingers}]
 set ll $logic_l
+set half_cross [expr {$cross_n_fingers / 2}]
 set rows [list \
-    [list n {vss vss vss 3.0 1.0} \
-        [list da inp stail $pw $pl] [list stail inn db $pw $pl] \
-        [list da inp stail $pw $pl] [list stail inn db $pw $pl] {vss vss vss 3.0 1.0}] \
-    [list n {vss vss vss 3.0 1.0} \
-        [list db thp ttail $pw $pl] [list ttail thn da $pw $pl] \
-        [list db thp ttail $pw $pl] [list ttail thn da $pw $pl] {vss vss vss 3.0 1.0}] \
-    [list n [list stail lclk vss $tail_w $tail_l] [list oa ob da $cross_n_w $cross_n_l] \
-        [list db oa ob $cross_n_w $cross_n_l] [list vss lclk ttail $tail_w $tail_l]] \
-    [list p [list da lclk vdd $reset_w $reset_l] [list oa lclk vdd $reset_w $reset_l] \
-        [list oa ob vdd $cross_p_w $cross_p_l] [list vdd oa ob $cross_p_w $cross_p_l] \
-        [list vdd lclk ob $reset_w $reset_l] [list vdd lclk db $reset_w $reset_l]] \
-    [list n [list set oa vss $sr_n_w $ll] [list vss ob reset $sr_n_w $ll] \
+    [concat n [groups {a b b' a'} [list da inp stail $pw $pair_l] [list stail inn db $pw $pair_l] \
+        [expr {$pair_fingers / 2}] [list vss vss vss $pw $pair_l]]] \
+    [concat n [groups {a b b' a'} [list da thn ttail $pw $pair_l] [list ttail thp db $pw $pair_l] \
+        [expr {$pair_fingers / 2}] [list vss vss vss $pw $pair_l]]] \
+    [concat n [groups {a a' b' b} [list oa ob da $nw $cross_n_l] [list db oa ob $nw $cross_n_l] \
+        [expr {$half_cross / 2}] [list vss vss vss $nw $cross_n_l]]] \
+    [concat n [groups {b b' a' a} [list oa ob da $nw $cross_n_l] [list db oa ob $nw $cross_n_l] \
+        [expr {$half_cross / 2}] [list vss vss vss $nw $cross_n_l]]] \
+    [concat n [groups {a b} [list stail nbias vss $tw $tail_l] [list vss nbias ttail $tw $tail_l] \
+        $tail_fingers [list vss vss vss $tw $tail_l]] \
+        [list [list nbias nbias vss $diode_w $diode_l] [list vss enb nbias $off_w $ll]]] \
+    [concat p [list [list da lclk vdd $precharge_w $ll] [list oa lclk vdd $precharge_w $ll]] \
+        [groups {a b} [list oa ob vdd $cw $cross_p_l] [list vdd oa ob $cw $cross_p_l] \
+        $cross_p_fingers [list vdd vdd vdd $cw $cross_p_l]] \
+        [list [list vdd lclk ob $precharge_w $ll] [list vdd lclk db $precharge_w $ll] \
+        [list ref enb vdd $switch_w $ll]]] \
+    [list p [list enb lclk vdd $enable_p_w $ll] [list vdd validb enb $enable_p_w $ll] \
+        [list validb valid vdd $valid_inv_p_w $ll] \
+        [list set oa vdd $sr_p_w $ll] [list vdd ob reset $sr_p_w $ll] \
+        [list hq_x reset vdd $hold_p_w $ll] [list hq_x qbi qi $hold_p_w $ll] \
+        [list qbi qi hqb_x $hold_p_w $ll] [list hqb_x set vdd $hold_p_w $ll] \
+        [list q qbi vdd $buf_p_w $ll] [list vdd qi qb $buf_p_w $ll] \
+        [list n1 set x1 $nor_p_w $ll] [list x1 reset vdd $nor_p_w $ll] \
+        [list n2 set vdd $nand_p_w $ll] [list vdd reset n2 $nand_p_w $ll] \
+        [list a2 n2 vdd $inv_p_w $ll] \
+        [list valid n1 x3 $valid_p_w $ll] [list x3 a2 vdd $valid_p_w $ll]] \
+    [list n [list enb lclk e_x $enable_n_w $ll] [list e_x validb vss $enable_n_w $ll] \
+        [list validb valid vss $valid_inv_n_w $ll] \
+        [list set oa vss $sr_n_w $ll] [list vss ob reset $sr_n_w $ll] \
         [list qi reset vss $hold_n_w $ll] [list vss qbi qi $hold_n_w $ll] \
         [list qbi set vss $hold_n_w $ll] [list vss qi qbi $hold_n_w $ll] \
-        [list vn oa v_x $seen_w $ll] [list v_x ob vss $seen_w $ll] \
         [list q qbi vss $buf_n_w $ll] [list vss qi qb $buf_n_w $ll] \
-        [list vb vn vss $buf_n_w $ll] [list vss vb valid $buf_n_w $ll]] \
-    [list p [list set oa vdd $sr_p_w $ll] [list vdd ob reset $sr_p_w $ll] \
-        [list hq_x reset vdd $hold_p_w $ll] [list hq_x qbi qi $hold_p_w $ll] \
-        [list hqb_x set vdd $hold_p_w $ll] [list hqb_x qi qbi $hold_p_w $ll] \
-        [list vn oa vdd $seen_w $ll] [list vdd ob vn $seen_w $ll] \
-        [list q qbi vdd $buf_p_w $ll] [list vdd qi qb $buf_p_w $ll] \
-        [list vb vn vdd $buf_p_w $ll] [list vdd vb valid $buf_p_w $ll]] \
+        [list n1 set vss $nor_n_w $ll] [list vss reset n1 $nor_n_w $ll] \
+        [list n2 set x2 $nand_n_w $ll] [list x2 reset vss $nand_n_w $ll] \
+        [list a2 n2 vss $inv_n_w $ll] \
+        [list valid n1 vss $valid_n_w $ll] [list vss a2 valid $valid_n_w $ll]] \
     ]
 
-# Channel tracks above each row, from the bottom up
+# Channel tracks above each row, from the bottom up; "-" leaves a track
+# empty, which keeps the two sides of the latch apart
 set tracks [list \
-    {da db stail inp inn} \
-    {db da ttail thp thn} \
-    {stail ttail da db oa ob lclk} \
-    {da db oa ob lclk} \
-    {set reset qi qbi vn v_x q qb vb valid oa ob} \
-    {set reset hq_x hqb_x qi qbi vn q qb vb valid oa ob} \
+    {da - stail - inp - inn - db} \
+    {da - ttail - thn - thp - db} \
+    {da - oa - ob - db} \
+    {da - oa - ob - db} \
+    {stail ttail nbias enb} \
+    {da - oa - lclk ref enb - ob - db} \
+    {enb lclk validb valid set oa ob reset hq_x qi qbi hqb_x q qb n1 x1 n2 a2 x3} \
+    {enb lclk e_x validb valid set oa ob reset qi qbi q qb n1 n2 x2 a2} \
     ]
 
-# Metal4 trunks to the right of the rows, for nets that leave a row
-set trunks {{da 0.6} {db 9.0} stail ttail oa ob lclk set reset qi qbi vn vb q qb valid}
+# Metal4 trunks, for nets that leave a row: at the x given, else to the right
+set trunks {{da -2.6} db {oa -3.1} ob stail ttail {nbias -3.6} {ref -4.1} lclk enb
+    validb valid set reset qi qbi q qb n1 n2 a2}
+
+# Reference resistor, left of the trunks: its lower head on nbias
+set x_reference -5.2
 
 # Ports labelled on their tracks
 set ports {inp inn thp thn lclk q qb valid}
@@ -108,6 +175,8 @@ foreach row $rows {
     set row_cells($index) $cells
     incr index
 }
+device latch_res rppd [list w $reference_w l $reference_l bar 0 guard 0 doports 0]
+extblock latch_res $reference_w $reference_l
 load latch
 box values 0 0 0 0
 
@@ -139,6 +208,8 @@ foreach row $rows row_tracks $tracks {
         lassign $dev left gate right w l
         set sd [contact_x $l]
         set xc [expr {$x + [half_width $l]}]
+        # With no lower gate contact the generator centres the drawn cell,
+        # which puts the diffusion 0.095 um below the cell origin.
         place $cell $xc [expr {$y_row + 0.095}]
         set y_pad [expr {$y_row + $w / 2.0 + 0.22}]
 
@@ -175,6 +246,8 @@ foreach row $rows row_tracks $tracks {
     set x_end [expr {max($x_end, $x)}]
     set row_kind($index) $kind
     set row_span($index) [list $rail_bottom $rail_top $y_row $w_max $x]
+    set row_first($index) [half_width [lindex $devices 0 4]]
+    set row_last($index) [expr {$x - $gap - [half_width [lindex $devices end 4]]}]
     incr index
 }
 set row_count $index
@@ -197,12 +270,18 @@ foreach entry $trunks {
 # Tracks on Metal3, out to the net's trunk where it has one
 for {set index 0} {$index < $row_count} {incr index} {
     foreach net [lindex $tracks $index] {
+        if {$net eq "-"} { continue }
         if {![info exists reach($index,$net)]} {
             error "row $index has a track for $net but no terminal on it"
         }
         set xs [lsort -real $reach($index,$net)]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {[lindex $xs end] + 0.15}]
+        if {$net in $ports} {
+            # Inputs of a pair run the whole row, so the twins' tracks match
+            set x1 [expr {min($x1, $row_first($index))}]
+            set x2 [expr {max($x2, $row_last($index))}]
+        }
         if {[info exists trunk_x($net)]} {
             set x1 [expr {min($x1, $trunk_x($net) - 0.15)}]
             set x2 [expr {max($x2, $trunk_x($net) + 0.15)}]
@@ -214,10 +293,24 @@ for {set index 0} {$index < $row_count} {incr index} {
     }
 }
 
+# Reference resistor between the tail row and the switch row, its lower
+# head on nbias and its upper head on ref, each by Metal2 to its trunk
+set y_reference [expr {($track_y(4,nbias) + $track_y(5,ref)) / 2.0}]
+set y_head [expr {$reference_l / 2.0 + 0.24}]
+place latch_res $x_reference $y_reference
+foreach net {nbias ref} sign {-1 1} {
+    set yh [expr {$y_reference + $sign * $y_head}]
+    wire m2 0.26 $x_reference $yh $trunk_x($net) $yh
+    via via2 $trunk_x($net) $yh h 0.2
+    via via3 $trunk_x($net) $yh 0.2 v
+    lappend trunk_y($net) $yh
+}
+
 # Trunks on Metal4
 foreach net $trunk_nets {
     set ys [lsort -real $trunk_y($net)]
-    wire m4 0.2 $trunk_x($net) [expr {[lindex $ys 0] - 0.15}] $trunk_x($net) [expr {[lindex $ys end] + 0.15}]
+    wire m4 0.2 $trunk_x($net) [expr {[lindex $ys 0] - 0.15}] $trunk_x($net) \
+        [expr {max([lindex $ys end], [lindex $ys 0] + 0.5) + 0.15}]
 }
 
 # Rails, wells and the supply trunks on Metal2 at the left
