@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim test signoff check link plots clean
+.PHONY: all setup netlists cosim test signoff check link plots clean crossed mismatch
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -67,3 +67,17 @@ link: setup
 	$(MAKE) -j4 netlists cosim
 	signoff sim signoff/uwb_rx.toml link --corner tt
 	@grep -h "taps by bit\|decisions\|payload sent\|did not lock" build/signoff/uwb_rx.sim.link/spec/link/tt/command.log
+
+# Crossed corners, once, outside CI: each block's shortest bench, then the datasheet table
+CROSSED_BENCHES := lna_ac lna_settle latch tmplgen seq_check taps dline_hold off mixint
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
+crossed: netlists cosim
+	signoff sim crossed/uwb_rx_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $$(nproc) --out build/crossed | tee build/crossed.log
+	python3 -m uwbrx.tables build/crossed/spec/values.csv --out doc/crossed.rst \
+	  --source "make crossed (signoff sim crossed/uwb_rx_crossed.toml)"
+
+# Mismatch run of the whole receiver, outside CI: prbs at tt, 8 seeds
+mismatch: netlists cosim
+	signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $$(nproc) --out build/mismatch | tee build/mismatch.log
+	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out doc/mismatch.rst \
+	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)"

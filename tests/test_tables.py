@@ -1,0 +1,44 @@
+# Tests of the datasheet table writer
+
+from pathlib import Path
+
+import pytest
+
+from uwbrx.tables import corner_table, read_values
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_values_are_read_in_order():
+    records = read_values(CASES / "values_two_corners.csv")
+    assert [record["where"] for record in records] == ["ss_bcs", "ff_wcs", "ff_wcs"]
+    assert records[0]["value"] == pytest.approx(19.117)
+    assert records[2]["unit"] == "dB"
+
+
+def test_table_puts_each_value_under_its_place():
+    table = corner_table(read_values(CASES / "values_two_corners.csv"))
+    lines = table.splitlines()
+    assert "     - ss_bcs" in lines and "     - ff_wcs" in lines
+    gain = lines.index("   * - ``lna_gain``")
+    # lna_gain has no ss_bcs value, so its first cell is empty and its second holds the gain
+    assert lines[gain + 1] == "     -"
+    assert lines[gain + 2] == "     - 17.25 dB"
+    threshold = lines.index("   * - ``latch_threshold``")
+    assert lines[threshold + 1] == "     - 19.12 mV"
+    assert lines[threshold + 2] == "     - 18.98 mV"
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError, match="no number"):
+        read_values(CASES / "values_garbled.csv")
+
+
+def test_wrong_header_fails():
+    with pytest.raises(ValueError, match="header"):
+        read_values(CASES / "values_bad_header.csv")
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        read_values(CASES / "values_absent.csv")
