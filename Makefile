@@ -72,12 +72,12 @@ link: setup
 CROSSED_BENCHES := lna_ac lna_settle latch tmplgen seq_check taps dline_hold off mixint
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossed: netlists cosim
-	signoff sim crossed/uwb_rx_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $$(nproc) --out build/crossed | tee build/crossed.log
+	set -o pipefail; signoff sim crossed/uwb_rx_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $$(nproc) --out build/crossed | tee build/crossed.log
 	python3 -m uwbrx.tables build/crossed/spec/values.csv --out doc/crossed.rst \
 	  --source "make crossed (signoff sim crossed/uwb_rx_crossed.toml)"
 
 # Mismatch run of the whole receiver, outside CI: prbs at tt, 8 seeds
 mismatch: netlists cosim
-	signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $$(nproc) --out build/mismatch | tee build/mismatch.log
+	set -o pipefail; signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $$(nproc) --out build/mismatch | tee build/mismatch.log
 	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out doc/mismatch.rst \
 	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)"
