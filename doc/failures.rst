@@ -189,3 +189,138 @@ reaches only about 25 mV at the integrator output. Latch trip points beyond
 that were clipped to the edge of the range and gave 15.7 mV sigma. The range is
 now plus and minus 0.8 V, and a trip at either edge fails the run. The same 30
 seeds then gave 29.4 mV sigma.
+
+Latch offset from its cross-coupled pair
+----------------------------------------
+
+The first latch read 29.4 mV of offset sigma over 30 seeds (``offset``). Its contributor table was
+made in the ``latch`` bench's conditions at tt: each device's threshold was moved by its own sigma
+(3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of its area, by ``alter`` of ``delvto``),
+the trip point was found again by bisection, and the shift is the device's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Sigma Vt (mV)
+     - Trip shift (mV)
+   * - signal and threshold pairs, each
+     - 6 / 1
+     - 1.59
+     - 1.6 to 1.7
+   * - NMOS cross pair, each
+     - 2 / 0.2
+     - 6.17
+     - 19.4
+   * - PMOS cross pair, each
+     - 2 / 0.2
+     - 3.48
+     - 0.9
+   * - precharge, each
+     - 1 / 0.13
+     - 6.10
+     - 0.4 to 0.75
+   * - switched tails, each
+     - 4 / 0.13
+     - 5.41
+     - 0.3
+
+The root sum of squares is 27.7 mV, and the NMOS cross pair alone gives 27.4 mV. Its threshold
+error reaches the input three times larger, because the inputs sit near vdd. The waveforms show why.
+The input pair's source sits one VGS below about 1.15 V, so once ``oa`` starts to fall the drain
+nodes ``da/db`` come within a few millivolts of the tail node and the input devices run in triode.
+The cross pair then decides on its own threshold difference, while the input pair only changes a
+small triode resistance.
+
+A tail that merely limits the current does not help by itself. With 6 um by 1 um inputs and a
+30 uA mirror tail, ``da - stail`` was 4 mV during the fall of ``oa`` and the cross pair's share
+grew to 10 to 27 mV, depending on its size. The fix keeps the input pair saturated:
+
+* The pairs use minimum length, whose halo threshold is about 0.1 V above that of a long device,
+  so the tail node sits lower for the same current.
+* The NMOS cross pair is 0.5 um long and wide (64 um), so its VGS is low and ``da`` stays above
+  the tail node while ``oa`` falls.
+* Each pair has its own tail from one diode, switched on by ``lclk`` and off by ``valid``.
+
+The new contributor table, same method:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Sigma Vt (mV)
+     - Trip shift (mV)
+   * - signal and threshold pairs, each
+     - 40 / 0.13
+     - 1.71
+     - 1.6 to 1.7
+   * - NMOS cross pair, each
+     - 64 / 0.5
+     - 0.69
+     - 1.5
+   * - PMOS cross pair, each
+     - 12 / 0.25
+     - 1.27
+     - 0.6
+   * - tails, each
+     - 6 / 0.5
+     - 2.25
+     - 0.2 to 0.26
+   * - mirror diode and precharge
+     - 
+     - 
+     - 0.02 or less
+
+The threshold terms give 4.05 mV root sum of squares. A 2 nm length error of one minimum-length
+input device moves the trip by 1.67 mV as well, which the threshold table leaves out. With the
+kit's full mismatch model the ``offset`` bench reads 5.55 mV over 30 seeds at tt (4.88 mV for the
+latch's trip and 2.72 mV for the integrator with no signal), schematic. A 0.25 um input length sits
+at the peak of the halo threshold, where a length error moves the trip by only 0.17 mV, but it
+lowers the threshold and lets the threshold pair run in triode at 1.32 V with the inputs at 1.03 V:
+the trip point fell to 15.1 mV at ``ff_wcs``, below the 17 mV row. The minimum length was kept.
+
+Latch kick above its budget
+---------------------------
+
+The kick from the rise of ``lclk`` to the rise of ``valid`` is 181 mV at slow, 226 mV at tt and
+243 mV at fast (``latch``, schematic), against the 100 mV budget. The first cut kicked about 300 mV.
+Three designs were tried, and each missed it:
+
+* hard-switched tails (first cut): about 300 mV;
+* 30 uA mirror tails with 2.8 um by 1.4 um pairs: 152 mV, but the cross pair set the offset
+  (14.6 mV root sum of squares) and the decision took 2.8 ns;
+* mirror tails with minimum-length pairs of 5.2 um2 (this design): 190 to 240 mV.
+
+The cause is the input common mode. The PMOS cross pair only regenerates once ``oa`` has fallen by
+about |VTp| plus the cross pair's VGS, about 0.8 V, and the input drains follow ``oa`` down, so the
+tail node falls from about 1.05 V (it floats up to one threshold below the inputs while the latch
+precharges) to about 0.25 V before ``valid``. The input gates follow the tail through Cgs. The
+charge pulled is Cgs times that swing whatever the tail current, so a 3 mV latch share (6.8 um2 a
+device, as the design review found) and a 100 mV kick cannot both be had in this StrongARM. The
+kick is common mode: the threshold pair has its own tail, the trip point is judged with 150 fF
+sources at two common modes (``latch_threshold`` and ``latch_threshold_low``), and the offset row
+includes the kick's mismatch. The budget stays missed and is listed in ``signoff/pending``.
+
+Decision time at slow
+---------------------
+
+With a 5.2 kohm reference and tails four times the diode, 1 mV above the trip point took 2.16 ns at
+slow (``latch``). The reference now uses 3.6 kohm and tails six times the diode (about 400 uA each
+at tt, for the 1 to 2 ns of a decision), and ``valid`` is the NOR of ``AND(set, reset)`` and
+``NOR(set, reset)`` with no buffers behind it: 1.92 ns at slow, 1.18 ns at tt, 0.88 ns at fast.
+
+Valid raised by a common-mode fall
+----------------------------------
+
+With current-limited tails both outputs fall to about 0.43 V at slow before they split. The old
+``valid`` (a NAND of ``oa`` and ``ob`` and two inverters) rose there while the outputs differed by
+11 mV, and would have switched off the tail bias before the decision. ``valid`` is now high only
+when exactly one of ``set`` and ``reset`` is high.
+
+Latch bench sentinel
+--------------------
+
+The ``latch`` bench marked a missing ``q`` sample with -1 and tested for a negative value, so a
+valid sample of -3 nV at slow stopped the run. It now tests for a value below -0.5 V.
