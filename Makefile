@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout layout-plots test signoff check link plots clean crossed mismatch
+.PHONY: all setup netlists cosim layout layout-plots test signoff check link plots clean crossed mismatch contrib
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -98,3 +98,7 @@ mismatch: netlists cosim
 	set -o pipefail; signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $$(nproc) --out build/mismatch | tee build/mismatch.log
 	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out doc/mismatch.rst \
 	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)"
+
+# Offset contributors of the latch schematic at tt
+contrib: netlists
+	signoff sim mismatch/uwb_rx_mismatch.toml latch_contrib --schematic --corner tt --out build/contrib

@@ -196,7 +196,8 @@ Latch offset from its cross-coupled pair
 The first latch read 29.4 mV of offset sigma over 30 seeds (``offset``). Its contributor table was
 made in the ``latch`` bench's conditions at tt: each device's threshold was moved by its own sigma
 (3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of its area, by ``alter`` of ``delvto``),
-the trip point was found again by bisection, and the shift is the device's share.
+the trip point was found again by bisection, and the shift is the device's share. ``make contrib``
+(``benches/latch_contrib.sp``) repeats this on the present schematic.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +244,7 @@ grew to 10 to 27 mV, depending on its size. The fix keeps the input pair saturat
   the tail node while ``oa`` falls.
 * Each pair has its own tail from one diode, switched on by ``lclk`` and off by ``valid``.
 
-The new contributor table, same method:
+The new contributor table, from ``make contrib``:
 
 .. list-table::
    :header-rows: 1
@@ -259,21 +260,21 @@ The new contributor table, same method:
    * - NMOS cross pair, each
      - 64 / 0.5
      - 0.69
-     - 1.5
+     - 1.55
    * - PMOS cross pair, each
      - 12 / 0.25
      - 1.27
-     - 0.6
+     - 0.7
    * - tails, each
      - 6 / 0.5
      - 2.25
-     - 0.2 to 0.26
+     - 0.22 to 0.27
    * - mirror diode and precharge
      - 
      - 
      - 0.02 or less
 
-The threshold terms give 4.05 mV root sum of squares. A 2 nm length error of one minimum-length
+The threshold terms give 4.14 mV root sum of squares. A 2 nm length error of one minimum-length
 input device moves the trip by 1.67 mV as well, which the threshold table leaves out. With the
 kit's full mismatch model the ``offset`` bench reads 5.55 mV over 30 seeds at tt (4.88 mV for the
 latch's trip and 2.72 mV for the integrator with no signal), schematic. A 0.25 um input length sits
