@@ -81,3 +81,73 @@ checks the fix on the circuit.
      - serious
      - While ``en`` is low the starving devices are driven fully on, so every line node is held.
      - ``off`` prints the off current with ``clk`` high after a launched edge and with ``clk`` low, and judges the larger.
+
+The first cut of the whole receiver was then reviewed as a designer reads it at a review, from its
+netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a mismatch run of ``prbs``
+(F1 to F7). The revised parts of the plan were reviewed once more by reading and hand arithmetic
+(V1 to V4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ``lclk`` the latch's inputs pull about 45 fC from the 150 fF integrator nodes, offset is 29.4 mV sigma against the 6 mV row, and only 1 part of 6 decoded the PRBS in a mismatch run.
+     - serious
+     - The contributor table showed the NMOS cross pair setting the offset, because the inputs ran in triode. The latch now has minimum-length pairs on their own mirror tails, switched on by ``lclk`` and off by ``valid``, and a long, wide cross pair, so the pairs stay saturated while ``oa`` falls (``doc/failures.rst``).
+     - ``offset`` row, 30 seeds, on the extracted core; ``latch`` prints ``kick_mv`` and ``decide_ps``; ``make contrib``; ``make mismatch`` (8 parts of ``prbs``).
+   * - F2
+     - The discharge current is 2.7 uA at slow, 4.5 uA at tt and 6.75 uA at fast, so the one-level at slow is 22.0 mV against the 20 mV threshold.
+     - serious
+     - See V3.
+     - ``prbs`` prints ``one_level_mv`` and ``zero_level_mv`` at every corner; ``mixint`` bench; ``make crossed``.
+   * - F3
+     - ``lna_settle`` is 1.83 dB at slow and 1.23 dB at fast, and the discharge gates step 25 mV at slow at the enable edge.
+     - serious
+     - See V4.
+     - ``lna_settle`` at every corner; ``make crossed``.
+   * - F4
+     - ``lna_ac`` and ``lna_settle`` loaded the integrator with a 5 fF stand-in, while the latch adds more.
+     - moderate
+     - Both benches load the integrator with the ``latch`` cell.
+     - ``lna_ac``, ``lna_settle``.
+   * - F5
+     - The controller's tap changes 2 ns after its sampling edge because the d_cosim model says so; a synthesised register changes a few hundred ps after the edge.
+     - moderate
+     - The d_cosim output delay will be the flow's clock-to-output. Not done yet; listed in ``signoff/pending``.
+     - ``sequencing`` at tt and slow, ``link`` at every corner, once the flow exists.
+   * - F6
+     - The kit buffers that drive ``sel`` run from the bench supply, so ``power`` leaves them out.
+     - moderate
+     - They will run from the receiver's supply. Not done yet; listed in ``signoff/pending``.
+     - ``power``.
+   * - F7
+     - In the mismatch run one whole-receiver run stopped with "timestep too small" near a slow decision.
+     - serious
+     - Every sample of the mismatch run must finish; the cause is to be mended in the circuit or the deck's settings, never by dropping the sample.
+     - ``make mismatch``: 8 parts, each reported.
+   * - V1
+     - A single current-limited tail shared by both pairs splits its current by the kick difference, so the 20 mV threshold refers to 48 to 216 mV at the integrator.
+     - serious
+     - Each pair has its own tail. The trip point is judged with 150 fF sources at a one's and a zero's common mode at every corner and crossing.
+     - ``latch_threshold`` and ``latch_threshold_low`` rows; ``make crossed``.
+   * - V2
+     - A 100 mV kick allows at most 1.5 um2 a pair, while a 3 mV share needs 6.8 um2.
+     - serious
+     - Mirror tails, one a pair; the kick is printed from the rise of ``lclk`` to the rise of ``valid``. The kick budget is still missed (181 to 243 mV), because the tail node must fall about 0.8 V before the PMOS pair regenerates with inputs near vdd (``doc/failures.rst``); it is listed in ``signoff/pending``.
+     - ``latch`` prints ``kick_mv``; ``offset`` row.
+   * - V3
+     - Plus or minus 20 % of discharge current does not hold the one-level at 40 mV once the MIM corner is counted; a 10 mV step at the discharge gates moves the current by +35 % / -26 %.
+     - moderate
+     - Discharge current over integrator capacitance within -14 % to +20 % of tt, MIM corner counted; discharge-gate step 5 mV or less.
+     - ``mixint`` bench at every corner; ``make crossed``; ``prbs``.
+   * - V4
+     - The LNA's input-gate recovery sized at nominal passives leaves 6.0 to 7.5 mV on the gates 5 ns after the edge at slow.
+     - moderate
+     - The gate network is sized at worst passives and -20 C.
+     - ``lna_settle`` at every corner and ``make crossed``.
