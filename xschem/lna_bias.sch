@@ -170,30 +170,30 @@ C {lab_pin.sym} 2420 1230 0 0 {name=l108 lab=pmn}
 C {lab_pin.sym} 2380 1200 0 0 {name=l109 lab=biason}
 C {lab_pin.sym} 2420 1200 0 0 {name=l110 lab=vdd}
 T {holds the mirror off} 2340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M10 l=0.26u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1470 0 0 {name=l111 lab=ntop}
-C {lab_pin.sym} 320 1530 0 0 {name=l112 lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M10 l=0.26u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 320 1530 0 0 {name=l112 lab=nd}
 C {lab_pin.sym} 280 1500 0 0 {name=l113 lab=pmn}
 C {lab_pin.sym} 320 1500 0 0 {name=l114 lab=vdd}
-T {5.7 times the follower current} 240 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M31 l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1470 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 740 1530 0 0 {name=l116 lab=ntop}
-C {lab_pin.sym} 700 1500 0 0 {name=l117 lab=holdb}
+T {5 times the follower current, source at the rail} 240 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M31 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1470 0 0 {name=l115 lab=nd}
+C {lab_pin.sym} 740 1530 0 0 {name=l116 lab=vbn}
+C {lab_pin.sym} 700 1500 0 0 {name=l117 lab=holdt}
 C {lab_pin.sym} 740 1500 0 0 {name=l118 lab=vdd}
-T {hold switch, full gate drive at the rail} 660 1550 0 0 0.2 0.2 {}
+T {steers the mirror into vbn while the hold is closed} 660 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1500 0 0 {name=M12 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1470 0 0 {name=l119 lab=vbn}
 C {lab_pin.sym} 1160 1530 0 0 {name=l120 lab=nfoot}
 C {lab_pin.sym} 1120 1500 0 0 {name=l121 lab=vbn}
 C {lab_pin.sym} 1160 1500 0 0 {name=l122 lab=vss}
 T {LNA input replica, 1/10 of a side} 1080 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M13 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=M13 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1470 0 0 {name=l123 lab=nfoot}
-C {lab_pin.sym} 1580 1530 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1580 1530 0 0 {name=l124 lab=nmid}
 C {lab_pin.sym} 1540 1500 0 0 {name=l125 lab=hold}
 C {lab_pin.sym} 1580 1500 0 0 {name=l126 lab=vss}
-T {hold switch at the foot, about 10 ohm} 1500 1550 0 0 0.2 0.2 {}
+T {hold switch at the foot, two in series, about 10 ohm} 1500 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 1470 0 0 {name=l127 lab=vbn}
 C {lab_pin.sym} 1980 1530 0 0 {name=l128 lab=vss}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 2400 2070 0 0 {name=l157 lab=pmir}
 C {lab_pin.sym} 2400 2130 0 0 {name=l158 lab=vss}
 T {wire estimate, 5 fF} 2340 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C51 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 2370 0 0 {name=l159 lab=ntop}
+C {lab_pin.sym} 300 2370 0 0 {name=l159 lab=nd}
 C {lab_pin.sym} 300 2430 0 0 {name=l160 lab=vss}
 T {wire estimate, 3 fF} 240 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=3f spiceprefix=X}
@@ -298,3 +298,56 @@ C {sg13g2_pr/cap_cpara.sym} 1980 2700 0 0 {name=C61 model=cparasitic C=1f spicep
 C {lab_pin.sym} 1980 2670 0 0 {name=l179 lab=hn}
 C {lab_pin.sym} 1980 2730 0 0 {name=l180 lab=vss}
 T {wire estimate, 1 fF} 1920 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=M33 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 0 {name=l181 lab=nd}
+C {lab_pin.sym} 320 3030 0 0 {name=l182 lab=ddump}
+C {lab_pin.sym} 280 3000 0 0 {name=l183 lab=hold}
+C {lab_pin.sym} 320 3000 0 0 {name=l184 lab=vdd}
+T {steers the mirror into the dump while the hold is open} 240 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3000 0 0 {name=M34 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2970 0 0 {name=l185 lab=ddump}
+C {lab_pin.sym} 740 3030 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 700 3000 0 0 {name=l187 lab=ddump}
+C {lab_pin.sym} 740 3000 0 0 {name=l188 lab=vss}
+T {dump, a copy of the replica, so nd stays put when the current is steered} 660 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 3000 0 0 {name=M35 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 2970 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1160 3030 0 0 {name=l190 lab=holdt}
+C {lab_pin.sym} 1120 3000 0 0 {name=l191 lab=hold}
+C {lab_pin.sym} 1160 3000 0 0 {name=l192 lab=vdd}
+T {sharp complement of hold} 1080 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3000 0 0 {name=M36 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2970 0 0 {name=l193 lab=holdt}
+C {lab_pin.sym} 1580 3030 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 1540 3000 0 0 {name=l195 lab=hold}
+C {lab_pin.sym} 1580 3000 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 3000 0 0 {name=M37 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 2970 0 0 {name=l197 lab=nmid}
+C {lab_pin.sym} 2000 3030 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1960 3000 0 0 {name=l199 lab=hold}
+C {lab_pin.sym} 2000 3000 0 0 {name=l200 lab=vss}
+T {lower half of the foot switch} 1920 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3000 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2970 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 2420 3030 0 0 {name=l202 lab=nmid}
+C {lab_pin.sym} 2380 3000 0 0 {name=l203 lab=holdt}
+C {lab_pin.sym} 2420 3000 0 0 {name=l204 lab=vss}
+T {lifts nmid while off: one 20 um foot leaked 18 nA from vbn at fast, 3 mV in 1 us} 2340 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=M39 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3270 0 0 {name=l205 lab=nfoot}
+C {lab_pin.sym} 320 3330 0 0 {name=l206 lab=nfoot}
+C {lab_pin.sym} 280 3300 0 0 {name=l207 lab=holdt}
+C {lab_pin.sym} 320 3300 0 0 {name=l208 lab=vss}
+T {dummy: takes back the charge the opening foot switch leaves on nfoot, which the replica would pull from vbn} 240 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 3300 0 0 {name=C62 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 720 3270 0 0 {name=l209 lab=ddump}
+C {lab_pin.sym} 720 3330 0 0 {name=l210 lab=vss}
+T {wire estimate, 2 fF} 660 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 3300 0 0 {name=C63 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 3270 0 0 {name=l211 lab=holdt}
+C {lab_pin.sym} 1140 3330 0 0 {name=l212 lab=vss}
+T {wire estimate, 3 fF} 1080 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 3300 0 0 {name=C64 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 3270 0 0 {name=l213 lab=nmid}
+C {lab_pin.sym} 1560 3330 0 0 {name=l214 lab=vss}
+T {wire estimate, 3 fF} 1500 3350 0 0 0.2 0.2 {}
