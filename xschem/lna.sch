@@ -24,43 +24,43 @@ C {lab_pin.sym} 740 -30 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 740 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 740 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 0 0 0 {name=M13 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1160 30 0 0 {name=l10 lab=enbuf}
 C {lab_pin.sym} 1120 0 0 0 {name=l11 lab=enb}
 C {lab_pin.sym} 1160 0 0 0 {name=l12 lab=vdd}
-T {drives the cascode bias} 1080 50 0 0 0.2 0.2 {}
+T {drives the cascode bias, 27 mV below vdd at 67 uA} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=enbuf}
 C {lab_pin.sym} 1580 30 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1540 0 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=R5 w=0.5u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=R5 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -30 0 0 {name=l17 lab=enbuf}
 C {lab_pin.sym} 1980 30 0 0 {name=l18 lab=vcas}
-T {cascode bias feed, 9 kohm} 1920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias feed, 4 kohm: the cascode gates settle to 3 mV in 2 ns at slow} 1920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7 l=0.5u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l19 lab=vcas}
 C {lab_pin.sym} 2420 30 0 0 {name=l20 lab=ncas}
 C {lab_pin.sym} 2380 0 0 0 {name=l21 lab=vcas}
 C {lab_pin.sym} 2420 0 0 0 {name=l22 lab=vss}
 T {cascode replica, VGS at a denser current} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=0.5u l=13.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l23 lab=ncas}
 C {lab_pin.sym} 300 330 0 0 {name=l24 lab=vss}
-T {sets input V_DS, 16 kohm} 240 350 0 0 0.2 0.2 {}
+T {sets input V_DS, 7 kohm} 240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l25 lab=rfp}
 C {lab_pin.sym} 720 330 0 0 {name=l26 lab=gp}
-T {input coupling, about 2 pF, 13 times the gate} 660 350 0 0 0.2 0.2 {}
+T {input coupling, 1.95 pF, 13 times the gate} 660 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 300 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 270 0 0 {name=l27 lab=rfn}
 C {lab_pin.sym} 1140 330 0 0 {name=l28 lab=gn}
-C {sg13g2_pr/rppd.sym} 1560 300 0 0 {name=R1 w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 300 0 0 {name=R1 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 270 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 1560 330 0 0 {name=l30 lab=gp}
-T {gate bias, 1.5 kohm, gate network near 3 ns} 1500 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=R2 w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias, 1.16 kohm: 2.5 ns with the 1.95 pF coupling and the gate} 1500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 300 0 0 {name=R2 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 270 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 1980 330 0 0 {name=l32 lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M1 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
