@@ -1,9 +1,11 @@
 LNA gain and headroom, loaded by the integrator
+.include parts/frontend.inc
 
 * supplies, one a block
 vlna vdd_lna 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vmix vdd_mix 0 {vdd}
+vlatch vdd_latch 0 {vdd}
 
 * source network, 30 mVpp differential EMF
 vsp emfp 0 dc 0 ac 7.5m
@@ -32,9 +34,14 @@ xbias en vbn vbmix vdd_bias 0 lna_bias
 xlna rfp rfn outp outn vbn en vdd_lna 0 lna
 xmix outp outn tmpl rstb intp intn vbmix vdd_mix 0 mixint
 
-* latch input stand-in
-clp intp 0 5f
-cln intn 0 5f
+* latch on the integrator, strobe held low, outputs loaded as in the latch bench
+vlclk lclk_source 0 0
+rlclk lclk_source lclk 50
+xthreshold thp thn 0 threshold
+xlatch intp intn thp thn lclk q qb valid vdd_latch 0 latch
+cq q 0 5f
+cqb qb 0 5f
+cvalid valid 0 5f
 
 .control
 op

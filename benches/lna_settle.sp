@@ -1,8 +1,11 @@
 LNA gain settling after the enable edge
 
+.include parts/frontend.inc
+
 vlna vdd_lna 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vmix vdd_mix 0 {vdd}
+vlatch vdd_latch 0 {vdd}
 
 * source network, 400 MHz sine of 30 mVpp differential EMF
 vsp emfp 0 sin(0 7.5m 400e6)
@@ -31,9 +34,14 @@ xbias en vbn vbmix vdd_bias 0 lna_bias
 xlna rfp rfn outp outn vbn en vdd_lna 0 lna
 xmix outp outn tmpl rstb intp intn vbmix vdd_mix 0 mixint
 
-* latch input stand-in
-clp intp 0 5f
-cln intn 0 5f
+* latch on the integrator, strobe held low, outputs loaded as in the latch bench
+vlclk lclk_source 0 0
+rlclk lclk_source lclk 50
+xthreshold thp thn 0 threshold
+xlatch intp intn thp thn lclk q qb valid vdd_latch 0 latch
+cq q 0 5f
+cqb qb 0 5f
+cvalid valid 0 5f
 
 * power-up with the held biases and the gate networks empty
 .ic v(vbn)=0 v(vbmix)=0 v(xlna.gp)=0 v(xlna.gn)=0 v(xmix.gp)=0 v(xmix.gn)=0
@@ -50,22 +58,45 @@ let wcos = wout*cos(2*pi*400e6*time)
 let gate_cm = (v(xlna.gp) + v(xlna.gn))/2
 let mix_cm = (v(xmix.gp) + v(xmix.gn))/2
 
+* A failed meas keeps the value set just before it, so every result starts at a value
+* no waveform can give and is checked against it.
+let missing = 1e6
+
 * settled amplitude late in the third cycle
 let edge3 = 2165.05e-9
 let ta = edge3 + 80e-9
 let tb = ta + period
+let s_sin = missing
+let s_cos = missing
+let g_set = missing
+let m_set = missing
 meas tran s_sin integ wsin from=$&ta to=$&tb
 meas tran s_cos integ wcos from=$&ta to=$&tb
 meas tran g_set avg gate_cm from=$&ta to=$&tb
 meas tran m_set avg mix_cm from=$&ta to=$&tb
+if s_sin = missing | s_cos = missing | g_set = missing | m_set = missing
+  echo "error: settled window not measured"
+  quit 1
+end
 let amp_settled = 2/period*sqrt(s_sin^2 + s_cos^2)
+if amp_settled < 1e-3
+  echo "error: no output at the settled window"
+  quit 1
+end
 
 * one cycle from 5 ns after the third edge
 let ta = edge3 + 5e-9
 let tb = ta + period
+let e_sin = missing
+let e_cos = missing
+let g_early = missing
 meas tran e_sin integ wsin from=$&ta to=$&tb
 meas tran e_cos integ wcos from=$&ta to=$&tb
 meas tran g_early avg gate_cm from=$&ta to=$&tb
+if e_sin = missing | e_cos = missing | g_early = missing
+  echo "error: window at 5 ns not measured"
+  quit 1
+end
 let amp_early = 2/period*sqrt(e_sin^2 + e_cos^2)
 let gain_error_db = abs(db(amp_early/amp_settled))
 let gate_step_mv = abs(g_early - g_set)*1e3
@@ -73,8 +104,42 @@ let gate_step_mv = abs(g_early - g_set)*1e3
 * integrator gates when the first template can start
 let ta = edge3 + 6.5e-9
 let tb = ta + period
+let m_early = missing
 meas tran m_early avg mix_cm from=$&ta to=$&tb
+if m_early = missing
+  echo "error: integrator gates not measured"
+  quit 1
+end
 let mix_gate_step_mv = abs(m_early - m_set)*1e3
+
+* Slide a one-cycle window over the first 40 ns of the third cycle, and
+* take the settling time as the start of the first window after which
+* every window is within 1 dB of settled.
+let step = 0.1e-9
+let settle = 0
+let k = 0
+while k <= 400
+  let ta = edge3 + k*step
+  let tb = ta + period
+  let w_sin = missing
+  let w_cos = missing
+  meas tran w_sin integ wsin from=$&ta to=$&tb
+  meas tran w_cos integ wcos from=$&ta to=$&tb
+  if w_sin = missing | w_cos = missing
+    echo "error: settling window not measured"
+    quit 1
+  end
+  let amp = 2/period*sqrt(w_sin^2 + w_cos^2)
+  if abs(db(amp/amp_settled)) > 1
+    let settle = (k + 1)*step
+  end
+  let k = k + 1
+end
+if settle > 40e-9
+  echo "error: gain not within 1 dB by 40 ns"
+  quit 1
+end
+let settle_ns = settle*1e9
 
 * cold wake-up, first cycle
 let edge1 = 1.05e-9
@@ -83,8 +148,14 @@ let k = 0
 while k < 56
   let ta = edge1 + k*period
   let tb = ta + period
+  let c_sin = missing
+  let c_cos = missing
   meas tran c_sin integ wsin from=$&ta to=$&tb
   meas tran c_cos integ wcos from=$&ta to=$&tb
+  if c_sin = missing | c_cos = missing
+    echo "error: cold wake-up window not measured"
+    quit 1
+  end
   let amp = 2/period*sqrt(c_sin^2 + c_cos^2)
   if abs(db(amp/amp_settled)) > 1
     let wake = -1
@@ -103,6 +174,7 @@ let wake_cold_ns = (wake + period)*1e9
 let out_amp_mv = amp_settled*1e3
 
 echo "gain_error_db = $&gain_error_db"
+echo "settle_ns = $&settle_ns"
 echo "wake_cold_ns = $&wake_cold_ns"
 echo "gate_step_mv = $&gate_step_mv"
 echo "mix_gate_step_mv = $&mix_gate_step_mv"
