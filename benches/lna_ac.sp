@@ -50,9 +50,8 @@ let bias_ua = -i(vbias)*1e6
 let out_dc_mv = v(outp)*1e3
 let vbn_mv = v(vbn)*1e3
 let vbmix_mv = v(vbmix)*1e3
-let idis_p = @n.xmix.xm1.nsg13_lv_nmos[ids]
-let idis_n = @n.xmix.xm2.nsg13_lv_nmos[ids]
-let discharge_ua = idis_p*1e6
+* the precharge devices feed the discharge pair, so half the correlator supply is one side
+let discharge_ua = -i(vmix)/2*1e6
 let in_p = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
 let in_n = @n.xlna.xm2.nsg13_lv_nmos[vds] - @n.xlna.xm2.nsg13_lv_nmos[vdss]
 let cas_p = @n.xlna.xm3.nsg13_lv_nmos[vds] - @n.xlna.xm3.nsg13_lv_nmos[vdss]

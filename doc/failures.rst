@@ -325,3 +325,49 @@ Latch bench sentinel
 
 The ``latch`` bench marked a missing ``q`` sample with -1 and tested for a negative value, so a
 valid sample of -3 nV at slow stopped the run. It now tests for a value below -0.5 V.
+
+LNA gain low 5 ns after enable
+------------------------------
+
+``lna_settle`` read 1.83 dB at slow and 1.23 dB at fast. The node still moving 5 ns after the edge
+was ``vbn``, with the input gates following it 4.2 and 3.8 mV low at slow and 6.0 and 4.5 mV low at
+fast, while the cascode gate had settled. With an ideal floating hold in place of ``lna_bias`` the
+LNA itself settled within 1 dB in 3.5 ns at slow and 1 ns at fast, so the cause was in the hold:
+
+* While the hold was open, the mirror's switched source node drained into the floating ``vbn``.
+  When the hold closed (about 8 ns after the edge at slow), that node's jump coupled 49 mV into the
+  mirror gate, cut the mirror for about 1.5 ns while the replica sank its full current, and ``vbn``
+  dipped 13 mV. Recovery through about 6 pF took over 10 ns, so each cycle ended about 2 mV low.
+* The 20 um foot switch leaked 18 nA at fast and 85 C, 3 mV of droop over a 1 us off time.
+* The triode load runs at about 0.72 of its V_DSAT, so the gain moves 0.3 to 0.5 dB for each
+  millivolt on the input gates.
+
+The mirror now runs into a dump diode, a copy of the replica, until the hold closes, and two PMOS
+switches then steer its current into ``vbn``. The foot switch is two 40 um devices in series with
+their middle node lifted while off (about 1 nA of leakage), and a 40 um dummy takes back the charge
+the foot leaves when it opens. The mirror is 30 um, for about 1.9 mA at tt with its source at the
+rail. Rejected on the way: a sharp drive for the old top switch alone (1.74 dB at slow), steering
+alone (1.35 dB at fast), a 2 um drain switch on the replica (23 % more LNA current at slow, negative
+headroom), and a longer foot switch (190 nA at L = 0.26 um, because the minimum length has the
+highest threshold in this kit). A 20 um dummy left 0.49 dB at fast, from the stacked foot's channel
+charge pulling 11.5 mV out of ``vbn`` when it opened.
+
+Cascode gate slow at enable
+---------------------------
+
+The cascode gates charged through 9 kohm with a time constant near 1 ns and were still 33 mV low
+2 ns after the edge at slow, which held the input drains low and cost about 2 dB at 2 ns. The feed,
+the replica and its resistor are scaled by 2.25 for the same cascode voltage (3.9 kohm, 9 um), and
+the gates settle to 2 mV by 2 ns at slow. The input-gate resistors went from 1.46 to 1.16 kohm, for
+a 2.5 ns gate network at nominal passives. ``lna_settle`` now reads 0.26, 0.34 and 0.19 dB at tt,
+slow and fast, within 1 dB from 0 to 1.0 ns after the edge at every corner and crossing.
+
+LNA headroom at two crossings
+-----------------------------
+
+At ``ff_hot_lv`` the cascode runs in triode (V_DS - V_DSAT of -196 mV, -223 mV before), and
+``ss_bcs`` misses both headroom budgets (input 15.8 mV, cascode -136 mV; 37 and 21.5 mV before,
+``lna_ac``). The gain holds, 22.5 and 27.1 dB, and the settling rows hold there. The LNA current
+follows the rppd reference while the PMOS triode load follows process and supply, and the load runs
+near saturation. The steered mirror adds 6 % of current at ``ss_bcs``, which made that crossing
+worse. Not mended; listed in ``signoff/pending``.
