@@ -123,23 +123,23 @@ C {lab_pin.sym} 320 170 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 320 230 0 0 {name=l76 lab=ob}
 C {lab_pin.sym} 280 200 0 0 {name=l77 lab=oa}
 C {lab_pin.sym} 320 200 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 620 230 0 0 {name=l80 lab=oa}
 C {lab_pin.sym} 580 200 0 0 {name=l81 lab=lclk}
 C {lab_pin.sym} 620 200 0 0 {name=l82 lab=vdd}
-T {precharge} 640 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge, 2 um: on the drawn latch at slow valid falls 1.4 ns after lclk does, where 1 um took 2.2 ns} 640 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 920 230 0 0 {name=l84 lab=ob}
 C {lab_pin.sym} 880 200 0 0 {name=l85 lab=lclk}
 C {lab_pin.sym} 920 200 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1220 230 0 0 {name=l88 lab=da}
 C {lab_pin.sym} 1180 200 0 0 {name=l89 lab=lclk}
 C {lab_pin.sym} 1220 200 0 0 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1520 230 0 0 {name=l92 lab=db}
 C {lab_pin.sym} 1480 200 0 0 {name=l93 lab=lclk}
