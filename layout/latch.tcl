@@ -184,9 +184,10 @@ set threshold_tail_fw [expr {$threshold_tail_w / $tail_fingers}]
 set cross_n_fw [expr {$cross_n_w / $cross_n_fingers}]
 set cross_p_fw [expr {$cross_p_w / $cross_p_fingers}]
 
-# Each device has half its fingers in each half, in two-finger cells
-# ordered A B B A, so the right half reads B A A B and every pair is
-# common-centroid in its row; the patterns are drawn for these counts.
+# The input and NMOS cross pairs have half their fingers in each half, in
+# two-finger cells ordered A B B A from the axis, so each row reads
+# A B B A B A A B and each pair is common-centroid; the PMOS cross pair is
+# interdigitated. The patterns are drawn for these finger counts.
 if {$pair_fingers != 8 || $cross_n_fingers != 8 || $cross_p_fingers != 4 || $tail_fingers != 2} {
     error "the half-row patterns are drawn for 8, 8, 4 and 2 fingers"
 }
