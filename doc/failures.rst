@@ -371,3 +371,39 @@ At ``ff_hot_lv`` the cascode runs in triode (V_DS - V_DSAT of -196 mV, -223 mV b
 follows the rppd reference while the PMOS triode load follows process and supply, and the load runs
 near saturation. The steered mirror adds 6 % of current at ``ss_bcs``, which made that crossing
 worse. Not mended; listed in ``signoff/pending``.
+
+Drawn latch with unmatched wiring
+---------------------------------
+
+The first drawing of the latch placed single-finger devices in rows joined through channel tracks.
+It passed DRC and LVS, but its wiring was 452 fF in all, with da 55.4 / db 67.8 fF and
+oa 70.0 / ob 84.9 fF, and the extracted latch tripped at 4 mV at tt and 36 mV at slow (``latch``
+on the extracted cell). A schematic with 40 fF added on each of da, db, oa and ob still tripped at
+19.6 mV, so the cause was the 12 to 15 fF between the twins. The latch is now drawn about a mirror
+axis, one half's code drawn again mirrored, with multi-finger devices in shared diffusion, the pairs
+and the NMOS cross pair in A B B A B A A B order and each twin pair's tracks crossed once at the
+axis. Its wiring is 109 fF, the twins match within 0.1 fF (da 14.89 / db 14.83 fF, oa 16.61 /
+ob 16.60 fF), and the cell is 1428.5 um2.
+
+Trip point moved by the output logic
+------------------------------------
+
+With the core symmetric, the extracted latch still read 5 mV at tt and 36 mV at slow, while its
+waveforms showed the core deciding correctly. The set, reset, set-reset and valid nets carried 20 to
+30 fF each on 0.3 to 0.6 um devices, so ``q`` had not settled when the bench sampled it, 2.3 ns
+after ``lclk``. The logic is now drawn as compact gate columns (1 to 5 fF a net), with the set and
+reset inverters beside the axis.
+
+Valid high into the precharge
+-----------------------------
+
+On the extracted latch at slow, 1 um precharge devices could not lift ``oa`` past the set inverter's
+threshold in time, and ``valid`` fell 2.15 ns after ``lclk``, after the bench's check at 2.3 ns
+from the edge's start. The precharge devices are 2 um, and ``valid`` now falls after 1.36 ns.
+
+Trip point pulled by the strobe's track
+---------------------------------------
+
+An ``lclk`` track that reached its trunk past one half coupled 0.06 fF more to ``ob`` than to
+``oa``, and moved the trip point at fast by about 1 mV (``latch_threshold_low`` 17.02 mV against
+17 mV). The ``lclk`` and ``nbias`` trunks now run on the axis.
