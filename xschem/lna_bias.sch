@@ -119,18 +119,6 @@ C {lab_pin.sym} 1160 930 0 0 {name=l74 lab=pmir}
 C {lab_pin.sym} 1120 900 0 0 {name=l75 lab=biason}
 C {lab_pin.sym} 1160 900 0 0 {name=l76 lab=vdd}
 T {holds the mirror off} 1080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 900 0 0 {name=M11 l=0.26u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 0 {name=l77 lab=mtop}
-C {lab_pin.sym} 1580 930 0 0 {name=l78 lab=vbmix}
-C {lab_pin.sym} 1540 900 0 0 {name=l79 lab=pmir}
-C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vdd}
-T {5 units for the integrator replica} 1500 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 900 0 0 {name=M32 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2000 930 0 0 {name=l82 lab=mtop}
-C {lab_pin.sym} 1960 900 0 0 {name=l83 lab=holdb}
-C {lab_pin.sym} 2000 900 0 0 {name=l84 lab=vdd}
-T {hold switch, full gate drive at the rail} 1920 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2420 930 0 0 {name=l86 lab=stack}
@@ -198,22 +186,10 @@ C {sg13g2_pr/cap_cmim.sym} 1980 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 1980 1470 0 0 {name=l127 lab=vbn}
 C {lab_pin.sym} 1980 1530 0 0 {name=l128 lab=vss}
 T {vbn hold, about 2 pF} 1920 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=vbmix}
-C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=mtail}
-C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=vbmix}
-C {lab_pin.sym} 2420 1500 0 0 {name=l132 lab=vss}
-T {discharge replica, 13 devices} 2340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l133 lab=mtail}
-C {lab_pin.sym} 320 1830 0 0 {name=l134 lab=vss}
-C {lab_pin.sym} 280 1800 0 0 {name=l135 lab=hold}
-C {lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
-T {template switch replica, also the hold switch} 240 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 1800 0 0 {name=C2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l137 lab=vbmix}
 C {lab_pin.sym} 720 1830 0 0 {name=l138 lab=vss}
-T {vbmix hold, about 8 pF} 660 1850 0 0 0.2 0.2 {}
+T {vbmix decoupling, about 8 pF} 660 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 1800 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1140 1770 0 0 {name=l139 lab=endly}
 C {lab_pin.sym} 1140 1830 0 0 {name=l140 lab=vss}
@@ -262,14 +238,6 @@ C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 720 2370 0 0 {name=l161 lab=nfoot}
 C {lab_pin.sym} 720 2430 0 0 {name=l162 lab=vss}
 T {wire estimate, 3 fF} 660 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2400 0 0 {name=C53 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 2370 0 0 {name=l163 lab=mtop}
-C {lab_pin.sym} 1140 2430 0 0 {name=l164 lab=vss}
-T {wire estimate, 3 fF} 1080 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C54 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 2370 0 0 {name=l165 lab=mtail}
-C {lab_pin.sym} 1560 2430 0 0 {name=l166 lab=vss}
-T {wire estimate, 3 fF} 1500 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1980 2400 0 0 {name=C55 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1980 2370 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 1980 2430 0 0 {name=l168 lab=vss}
@@ -298,3 +266,153 @@ C {sg13g2_pr/cap_cpara.sym} 1980 2700 0 0 {name=C61 model=cparasitic C=1f spicep
 C {lab_pin.sym} 1980 2670 0 0 {name=l179 lab=hn}
 C {lab_pin.sym} 1980 2730 0 0 {name=l180 lab=vss}
 T {wire estimate, 1 fF} 1920 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 3000 0 0 {name=R10 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2970 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 300 3030 0 0 {name=l182 lab=csrc1}
+T {matched sources, about 0.12 V, the replica drop} 240 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 3000 0 0 {name=R11 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 2970 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 720 3030 0 0 {name=l184 lab=csrc2}
+C {sg13g2_pr/rhigh.sym} 1140 3000 0 0 {name=R12 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2970 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 1140 3030 0 0 {name=l186 lab=csrc3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3000 0 0 {name=M40 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2970 0 0 {name=l187 lab=csrc1}
+C {lab_pin.sym} 1580 3030 0 0 {name=l188 lab=cgate}
+C {lab_pin.sym} 1540 3000 0 0 {name=l189 lab=cgate}
+C {lab_pin.sym} 1580 3000 0 0 {name=l190 lab=vdd}
+T {always-on core mirror, long for matching} 1500 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 3000 0 0 {name=M41 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 2970 0 0 {name=l191 lab=csrc2}
+C {lab_pin.sym} 2000 3030 0 0 {name=l192 lab=cdiode}
+C {lab_pin.sym} 1960 3000 0 0 {name=l193 lab=cgate}
+C {lab_pin.sym} 2000 3000 0 0 {name=l194 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=M42 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2970 0 0 {name=l195 lab=csrc3}
+C {lab_pin.sym} 2420 3030 0 0 {name=l196 lab=cbias}
+C {lab_pin.sym} 2380 3000 0 0 {name=l197 lab=cgate}
+C {lab_pin.sym} 2420 3000 0 0 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=M43 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3270 0 0 {name=l199 lab=cdiode}
+C {lab_pin.sym} 320 3330 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 280 3300 0 0 {name=l201 lab=cdiode}
+C {lab_pin.sym} 320 3300 0 0 {name=l202 lab=vss}
+T {unit diode, its inversion level sets the temperature slope} 240 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3300 0 0 {name=M44 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3270 0 0 {name=l203 lab=ccasc}
+C {lab_pin.sym} 740 3330 0 0 {name=l204 lab=cdeg}
+C {lab_pin.sym} 700 3300 0 0 {name=l205 lab=cdiode}
+C {lab_pin.sym} 740 3300 0 0 {name=l206 lab=vss}
+T {eight units, same finger width} 660 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 3300 0 0 {name=M45 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 3270 0 0 {name=l207 lab=cgate}
+C {lab_pin.sym} 1160 3330 0 0 {name=l208 lab=ccasc}
+C {lab_pin.sym} 1120 3300 0 0 {name=l209 lab=cbias}
+C {lab_pin.sym} 1160 3300 0 0 {name=l210 lab=vss}
+T {cascode, keeps vdd off M44} 1080 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3300 0 0 {name=M46 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3270 0 0 {name=l211 lab=cdeg}
+C {lab_pin.sym} 1580 3330 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 1540 3300 0 0 {name=l213 lab=cbias}
+C {lab_pin.sym} 1580 3300 0 0 {name=l214 lab=vss}
+T {triode resistor, 0.6 uA set by transistors alone} 1500 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 3300 0 0 {name=M47 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 3270 0 0 {name=l215 lab=cbias}
+C {lab_pin.sym} 2000 3330 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 1960 3300 0 0 {name=l217 lab=cbias}
+C {lab_pin.sym} 2000 3300 0 0 {name=l218 lab=vss}
+T {gate of M46, in strong inversion} 1920 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3300 0 0 {name=M48 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 3270 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 2420 3330 0 0 {name=l220 lab=start}
+C {lab_pin.sym} 2380 3300 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 2420 3300 0 0 {name=l222 lab=vdd}
+T {start-up pull-up, about 50 nA} 2340 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=M49 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 0 {name=l223 lab=start}
+C {lab_pin.sym} 320 3630 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 280 3600 0 0 {name=l225 lab=cbias}
+C {lab_pin.sym} 320 3600 0 0 {name=l226 lab=vss}
+T {pulls start low once the core runs} 240 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3600 0 0 {name=M50 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3570 0 0 {name=l227 lab=cgate}
+C {lab_pin.sym} 740 3630 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 700 3600 0 0 {name=l229 lab=start}
+C {lab_pin.sym} 740 3600 0 0 {name=l230 lab=vss}
+T {start-up kick into the mirror} 660 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1140 3600 0 0 {name=R13 w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3570 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 1140 3630 0 0 {name=l232 lab=rtop}
+T {replica feed, same drop as R10 at 4.7 times its current} 1080 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3600 0 0 {name=M51 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3570 0 0 {name=l233 lab=rtop}
+C {lab_pin.sym} 1580 3630 0 0 {name=l234 lab=vbmix}
+C {lab_pin.sym} 1540 3600 0 0 {name=l235 lab=cgate}
+C {lab_pin.sym} 1580 3600 0 0 {name=l236 lab=vdd}
+T {holds rtop at csrc1, feeds vbmix what the replica leaves} 1500 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 3600 0 0 {name=M52 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 0 {name=l237 lab=rtop}
+C {lab_pin.sym} 2000 3630 0 0 {name=l238 lab=rfoot}
+C {lab_pin.sym} 1960 3600 0 0 {name=l239 lab=vbmix}
+C {lab_pin.sym} 2000 3600 0 0 {name=l240 lab=vss}
+T {discharge replica, a third of a side, drain near vdd} 1920 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3600 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 3570 0 0 {name=l241 lab=rfoot}
+C {lab_pin.sym} 2420 3630 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 2380 3600 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 2420 3600 0 0 {name=l244 lab=vss}
+T {template switch replica, on} 2340 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=M54 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 0 {name=l245 lab=vbmix}
+C {lab_pin.sym} 320 3930 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 280 3900 0 0 {name=l247 lab=cdiode}
+C {lab_pin.sym} 320 3900 0 0 {name=l248 lab=vss}
+T {draws one core current from vbmix} 240 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 3900 0 0 {name=C5 model=cap_cmim w=8.0u l=8.0u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 3870 0 0 {name=l249 lab=biasb}
+C {lab_pin.sym} 720 3930 0 0 {name=l250 lab=vbmix}
+T {about 97 fF, cancels the LNA output step at vbmix} 660 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 3900 0 0 {name=C62 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 3870 0 0 {name=l251 lab=csrc1}
+C {lab_pin.sym} 1140 3930 0 0 {name=l252 lab=vss}
+T {wire estimate, 2 fF} 1080 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 3900 0 0 {name=C63 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 3870 0 0 {name=l253 lab=csrc2}
+C {lab_pin.sym} 1560 3930 0 0 {name=l254 lab=vss}
+T {wire estimate, 2 fF} 1500 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 3900 0 0 {name=C64 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1980 3870 0 0 {name=l255 lab=csrc3}
+C {lab_pin.sym} 1980 3930 0 0 {name=l256 lab=vss}
+T {wire estimate, 2 fF} 1920 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 3900 0 0 {name=C65 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 3870 0 0 {name=l257 lab=cgate}
+C {lab_pin.sym} 2400 3930 0 0 {name=l258 lab=vss}
+T {wire estimate, 5 fF} 2340 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 4200 0 0 {name=C66 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 4170 0 0 {name=l259 lab=cdiode}
+C {lab_pin.sym} 300 4230 0 0 {name=l260 lab=vss}
+T {wire estimate, 3 fF} 240 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 4200 0 0 {name=C67 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 4170 0 0 {name=l261 lab=cbias}
+C {lab_pin.sym} 720 4230 0 0 {name=l262 lab=vss}
+T {wire estimate, 3 fF} 660 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 4200 0 0 {name=C68 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 4170 0 0 {name=l263 lab=ccasc}
+C {lab_pin.sym} 1140 4230 0 0 {name=l264 lab=vss}
+T {wire estimate, 3 fF} 1080 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 4200 0 0 {name=C69 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 4170 0 0 {name=l265 lab=cdeg}
+C {lab_pin.sym} 1560 4230 0 0 {name=l266 lab=vss}
+T {wire estimate, 3 fF} 1500 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 4200 0 0 {name=C70 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 4170 0 0 {name=l267 lab=start}
+C {lab_pin.sym} 1980 4230 0 0 {name=l268 lab=vss}
+T {wire estimate, 1 fF} 1920 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 4200 0 0 {name=C71 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 4170 0 0 {name=l269 lab=rtop}
+C {lab_pin.sym} 2400 4230 0 0 {name=l270 lab=vss}
+T {wire estimate, 3 fF} 2340 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 4500 0 0 {name=C72 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 4470 0 0 {name=l271 lab=rfoot}
+C {lab_pin.sym} 300 4530 0 0 {name=l272 lab=vss}
+T {wire estimate, 2 fF} 240 4550 0 0 0.2 0.2 {}
