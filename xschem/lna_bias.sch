@@ -119,18 +119,6 @@ C {lab_pin.sym} 1160 930 0 0 {name=l74 lab=pmir}
 C {lab_pin.sym} 1120 900 0 0 {name=l75 lab=biason}
 C {lab_pin.sym} 1160 900 0 0 {name=l76 lab=vdd}
 T {holds the mirror off} 1080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 900 0 0 {name=M11 l=0.26u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 0 {name=l77 lab=mtop}
-C {lab_pin.sym} 1580 930 0 0 {name=l78 lab=vbmix}
-C {lab_pin.sym} 1540 900 0 0 {name=l79 lab=pmir}
-C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vdd}
-T {5 units for the integrator replica} 1500 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 900 0 0 {name=M32 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2000 930 0 0 {name=l82 lab=mtop}
-C {lab_pin.sym} 1960 900 0 0 {name=l83 lab=holdb}
-C {lab_pin.sym} 2000 900 0 0 {name=l84 lab=vdd}
-T {hold switch, full gate drive at the rail} 1920 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2420 930 0 0 {name=l86 lab=stack}
@@ -198,22 +186,10 @@ C {sg13g2_pr/cap_cmim.sym} 1980 1500 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 1980 1470 0 0 {name=l127 lab=vbn}
 C {lab_pin.sym} 1980 1530 0 0 {name=l128 lab=vss}
 T {vbn hold, about 2 pF} 1920 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M14 l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l129 lab=vbmix}
-C {lab_pin.sym} 2420 1530 0 0 {name=l130 lab=mtail}
-C {lab_pin.sym} 2380 1500 0 0 {name=l131 lab=vbmix}
-C {lab_pin.sym} 2420 1500 0 0 {name=l132 lab=vss}
-T {discharge replica, 13 devices} 2340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M15 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l133 lab=mtail}
-C {lab_pin.sym} 320 1830 0 0 {name=l134 lab=vss}
-C {lab_pin.sym} 280 1800 0 0 {name=l135 lab=hold}
-C {lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
-T {template switch replica, also the hold switch} 240 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 1800 0 0 {name=C2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l137 lab=vbmix}
 C {lab_pin.sym} 720 1830 0 0 {name=l138 lab=vss}
-T {vbmix hold, about 8 pF} 660 1850 0 0 0.2 0.2 {}
+T {vbmix decoupling, about 8 pF} 660 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 1800 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1140 1770 0 0 {name=l139 lab=endly}
 C {lab_pin.sym} 1140 1830 0 0 {name=l140 lab=vss}
@@ -262,14 +238,6 @@ C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=C52 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 720 2370 0 0 {name=l161 lab=nfoot}
 C {lab_pin.sym} 720 2430 0 0 {name=l162 lab=vss}
 T {wire estimate, 3 fF} 660 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 2400 0 0 {name=C53 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1140 2370 0 0 {name=l163 lab=mtop}
-C {lab_pin.sym} 1140 2430 0 0 {name=l164 lab=vss}
-T {wire estimate, 3 fF} 1080 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=C54 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 2370 0 0 {name=l165 lab=mtail}
-C {lab_pin.sym} 1560 2430 0 0 {name=l166 lab=vss}
-T {wire estimate, 3 fF} 1500 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1980 2400 0 0 {name=C55 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1980 2370 0 0 {name=l167 lab=vbn}
 C {lab_pin.sym} 1980 2430 0 0 {name=l168 lab=vss}
@@ -351,3 +319,153 @@ C {sg13g2_pr/cap_cpara.sym} 1560 3300 0 0 {name=C64 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1560 3270 0 0 {name=l213 lab=nmid}
 C {lab_pin.sym} 1560 3330 0 0 {name=l214 lab=vss}
 T {wire estimate, 3 fF} 1500 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 3900 0 0 {name=R10 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3870 0 0 {name=l381 lab=vdd}
+C {lab_pin.sym} 300 3930 0 0 {name=l382 lab=csrc1}
+T {matched sources, about 0.12 V, the replica drop} 240 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 3900 0 0 {name=R11 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 3870 0 0 {name=l383 lab=vdd}
+C {lab_pin.sym} 720 3930 0 0 {name=l384 lab=csrc2}
+C {sg13g2_pr/rhigh.sym} 1140 3900 0 0 {name=R12 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3870 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 1140 3930 0 0 {name=l386 lab=csrc3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3900 0 0 {name=M40 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3870 0 0 {name=l387 lab=csrc1}
+C {lab_pin.sym} 1580 3930 0 0 {name=l388 lab=cgate}
+C {lab_pin.sym} 1540 3900 0 0 {name=l389 lab=cgate}
+C {lab_pin.sym} 1580 3900 0 0 {name=l390 lab=vdd}
+T {always-on core mirror, long for matching} 1500 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 3900 0 0 {name=M41 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 3870 0 0 {name=l391 lab=csrc2}
+C {lab_pin.sym} 2000 3930 0 0 {name=l392 lab=cdiode}
+C {lab_pin.sym} 1960 3900 0 0 {name=l393 lab=cgate}
+C {lab_pin.sym} 2000 3900 0 0 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3900 0 0 {name=M42 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 3870 0 0 {name=l395 lab=csrc3}
+C {lab_pin.sym} 2420 3930 0 0 {name=l396 lab=cbias}
+C {lab_pin.sym} 2380 3900 0 0 {name=l397 lab=cgate}
+C {lab_pin.sym} 2420 3900 0 0 {name=l398 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4200 0 0 {name=M43 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4170 0 0 {name=l399 lab=cdiode}
+C {lab_pin.sym} 320 4230 0 0 {name=l400 lab=vss}
+C {lab_pin.sym} 280 4200 0 0 {name=l401 lab=cdiode}
+C {lab_pin.sym} 320 4200 0 0 {name=l402 lab=vss}
+T {unit diode, its inversion level sets the temperature slope} 240 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4200 0 0 {name=M44 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 4170 0 0 {name=l403 lab=ccasc}
+C {lab_pin.sym} 740 4230 0 0 {name=l404 lab=cdeg}
+C {lab_pin.sym} 700 4200 0 0 {name=l405 lab=cdiode}
+C {lab_pin.sym} 740 4200 0 0 {name=l406 lab=vss}
+T {eight units, same finger width} 660 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 4200 0 0 {name=M45 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 4170 0 0 {name=l407 lab=cgate}
+C {lab_pin.sym} 1160 4230 0 0 {name=l408 lab=ccasc}
+C {lab_pin.sym} 1120 4200 0 0 {name=l409 lab=cbias}
+C {lab_pin.sym} 1160 4200 0 0 {name=l410 lab=vss}
+T {cascode, keeps vdd off M44} 1080 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4200 0 0 {name=M46 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4170 0 0 {name=l411 lab=cdeg}
+C {lab_pin.sym} 1580 4230 0 0 {name=l412 lab=vss}
+C {lab_pin.sym} 1540 4200 0 0 {name=l413 lab=cbias}
+C {lab_pin.sym} 1580 4200 0 0 {name=l414 lab=vss}
+T {triode resistor, 0.6 uA set by transistors alone} 1500 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 4200 0 0 {name=M47 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 4170 0 0 {name=l415 lab=cbias}
+C {lab_pin.sym} 2000 4230 0 0 {name=l416 lab=vss}
+C {lab_pin.sym} 1960 4200 0 0 {name=l417 lab=cbias}
+C {lab_pin.sym} 2000 4200 0 0 {name=l418 lab=vss}
+T {gate of M46, in strong inversion} 1920 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 4200 0 0 {name=M48 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 4170 0 0 {name=l419 lab=vdd}
+C {lab_pin.sym} 2420 4230 0 0 {name=l420 lab=start}
+C {lab_pin.sym} 2380 4200 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 2420 4200 0 0 {name=l422 lab=vdd}
+T {start-up pull-up, about 50 nA} 2340 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4500 0 0 {name=M49 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4470 0 0 {name=l423 lab=start}
+C {lab_pin.sym} 320 4530 0 0 {name=l424 lab=vss}
+C {lab_pin.sym} 280 4500 0 0 {name=l425 lab=cbias}
+C {lab_pin.sym} 320 4500 0 0 {name=l426 lab=vss}
+T {pulls start low once the core runs} 240 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4500 0 0 {name=M50 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 4470 0 0 {name=l427 lab=cgate}
+C {lab_pin.sym} 740 4530 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} 700 4500 0 0 {name=l429 lab=start}
+C {lab_pin.sym} 740 4500 0 0 {name=l430 lab=vss}
+T {start-up kick into the mirror} 660 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1140 4500 0 0 {name=R13 w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 4470 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1140 4530 0 0 {name=l432 lab=rtop}
+T {replica feed, same drop as R10 at 4.7 times its current} 1080 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4500 0 0 {name=M51 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4470 0 0 {name=l433 lab=rtop}
+C {lab_pin.sym} 1580 4530 0 0 {name=l434 lab=vbmix}
+C {lab_pin.sym} 1540 4500 0 0 {name=l435 lab=cgate}
+C {lab_pin.sym} 1580 4500 0 0 {name=l436 lab=vdd}
+T {holds rtop at csrc1, feeds vbmix what the replica leaves} 1500 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 4500 0 0 {name=M52 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 4470 0 0 {name=l437 lab=rtop}
+C {lab_pin.sym} 2000 4530 0 0 {name=l438 lab=rfoot}
+C {lab_pin.sym} 1960 4500 0 0 {name=l439 lab=vbmix}
+C {lab_pin.sym} 2000 4500 0 0 {name=l440 lab=vss}
+T {discharge replica, a third of a side, drain near vdd} 1920 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 4500 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 4470 0 0 {name=l441 lab=rfoot}
+C {lab_pin.sym} 2420 4530 0 0 {name=l442 lab=vss}
+C {lab_pin.sym} 2380 4500 0 0 {name=l443 lab=vdd}
+C {lab_pin.sym} 2420 4500 0 0 {name=l444 lab=vss}
+T {template switch replica, on} 2340 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4800 0 0 {name=M54 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4770 0 0 {name=l445 lab=vbmix}
+C {lab_pin.sym} 320 4830 0 0 {name=l446 lab=vss}
+C {lab_pin.sym} 280 4800 0 0 {name=l447 lab=cdiode}
+C {lab_pin.sym} 320 4800 0 0 {name=l448 lab=vss}
+T {draws one core current from vbmix} 240 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 4800 0 0 {name=C5 model=cap_cmim w=8.0u l=8.0u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 4770 0 0 {name=l449 lab=biasb}
+C {lab_pin.sym} 720 4830 0 0 {name=l450 lab=vbmix}
+T {about 97 fF, cancels the LNA output step at vbmix} 660 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 4800 0 0 {name=C82 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 4770 0 0 {name=l451 lab=csrc1}
+C {lab_pin.sym} 1140 4830 0 0 {name=l452 lab=vss}
+T {wire estimate, 2 fF} 1080 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 4800 0 0 {name=C83 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 4770 0 0 {name=l453 lab=csrc2}
+C {lab_pin.sym} 1560 4830 0 0 {name=l454 lab=vss}
+T {wire estimate, 2 fF} 1500 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 4800 0 0 {name=C84 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1980 4770 0 0 {name=l455 lab=csrc3}
+C {lab_pin.sym} 1980 4830 0 0 {name=l456 lab=vss}
+T {wire estimate, 2 fF} 1920 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 4800 0 0 {name=C85 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 4770 0 0 {name=l457 lab=cgate}
+C {lab_pin.sym} 2400 4830 0 0 {name=l458 lab=vss}
+T {wire estimate, 5 fF} 2340 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 5100 0 0 {name=C86 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 5070 0 0 {name=l459 lab=cdiode}
+C {lab_pin.sym} 300 5130 0 0 {name=l460 lab=vss}
+T {wire estimate, 3 fF} 240 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 5100 0 0 {name=C87 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 5070 0 0 {name=l461 lab=cbias}
+C {lab_pin.sym} 720 5130 0 0 {name=l462 lab=vss}
+T {wire estimate, 3 fF} 660 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 5100 0 0 {name=C88 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 5070 0 0 {name=l463 lab=ccasc}
+C {lab_pin.sym} 1140 5130 0 0 {name=l464 lab=vss}
+T {wire estimate, 3 fF} 1080 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 5100 0 0 {name=C89 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 5070 0 0 {name=l465 lab=cdeg}
+C {lab_pin.sym} 1560 5130 0 0 {name=l466 lab=vss}
+T {wire estimate, 3 fF} 1500 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 5100 0 0 {name=C90 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 5070 0 0 {name=l467 lab=start}
+C {lab_pin.sym} 1980 5130 0 0 {name=l468 lab=vss}
+T {wire estimate, 1 fF} 1920 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 5100 0 0 {name=C91 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 5070 0 0 {name=l469 lab=rtop}
+C {lab_pin.sym} 2400 5130 0 0 {name=l470 lab=vss}
+T {wire estimate, 3 fF} 2340 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 5400 0 0 {name=C92 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 5370 0 0 {name=l471 lab=rfoot}
+C {lab_pin.sym} 300 5430 0 0 {name=l472 lab=vss}
+T {wire estimate, 2 fF} 240 5450 0 0 0.2 0.2 {}
