@@ -21,31 +21,31 @@ T {coupling, about 100 fF} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} 720 30 0 0 {name=l4 lab=gn}
-C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=R1 w=0.5u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=R1 w=0.5u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l5 lab=vbmix}
 C {lab_pin.sym} 1140 30 0 0 {name=l6 lab=gp}
-T {gate bias, 11 kohm, absorbs the LNA step by 6 ns} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R2 w=0.5u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias, 8.8 kohm, about 1 ns with the gate} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R2 w=0.5u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=vbmix}
 C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=M1 l=0.3u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l10 lab=tp}
 C {lab_pin.sym} 1960 0 0 0 {name=l11 lab=gp}
 C {lab_pin.sym} 2000 0 0 0 {name=l12 lab=vss}
-T {discharge: 1 um2 for the offset share, near threshold} 1920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharge, W/L 40 for weak inversion, 3.6 um2 for the offset share} 1920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M2 l=0.3u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 2420 30 0 0 {name=l14 lab=tn}
 C {lab_pin.sym} 2380 0 0 0 {name=l15 lab=gn}
 C {lab_pin.sym} 2420 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l17 lab=tp}
 C {lab_pin.sym} 320 330 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 280 300 0 0 {name=l19 lab=tmpl}
 C {lab_pin.sym} 320 300 0 0 {name=l20 lab=vss}
-T {template switch} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {template switch, two fingers} 240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 270 0 0 {name=l21 lab=tn}
 C {lab_pin.sym} 740 330 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 700 300 0 0 {name=l23 lab=tmpl}
@@ -68,3 +68,64 @@ T {integrating cap, about 130 fF} 1920 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 2400 330 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l37 lab=outp}
+C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
+T {wire estimate, 3 fF} 240 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l39 lab=outn}
+C {lab_pin.sym} 720 630 0 0 {name=l40 lab=vss}
+T {wire estimate, 3 fF} 660 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 570 0 0 {name=l41 lab=gp}
+C {lab_pin.sym} 1140 630 0 0 {name=l42 lab=vss}
+T {wire estimate, 2 fF} 1080 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 570 0 0 {name=l43 lab=gn}
+C {lab_pin.sym} 1560 630 0 0 {name=l44 lab=vss}
+T {wire estimate, 2 fF} 1500 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 600 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 570 0 0 {name=l45 lab=tp}
+C {lab_pin.sym} 1980 630 0 0 {name=l46 lab=vss}
+T {wire estimate, 1 fF} 1920 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l47 lab=tn}
+C {lab_pin.sym} 2400 630 0 0 {name=l48 lab=vss}
+T {wire estimate, 1 fF} 2340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l49 lab=tp}
+C {lab_pin.sym} 320 930 0 0 {name=l50 lab=tp}
+C {lab_pin.sym} 280 900 0 0 {name=l51 lab=tmplb}
+C {lab_pin.sym} 320 900 0 0 {name=l52 lab=vss}
+T {dummy, half a switch, takes back its charge} 240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 870 0 0 {name=l53 lab=tn}
+C {lab_pin.sym} 740 930 0 0 {name=l54 lab=tn}
+C {lab_pin.sym} 700 900 0 0 {name=l55 lab=tmplb}
+C {lab_pin.sym} 740 900 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 900 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 870 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1160 930 0 0 {name=l58 lab=tmplb}
+C {lab_pin.sym} 1120 900 0 0 {name=l59 lab=tmpl}
+C {lab_pin.sym} 1160 900 0 0 {name=l60 lab=vdd}
+T {dummy driver} 1080 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 870 0 0 {name=l61 lab=tmplb}
+C {lab_pin.sym} 1580 930 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1540 900 0 0 {name=l63 lab=tmpl}
+C {lab_pin.sym} 1580 900 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 900 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l65 lab=tp}
+C {lab_pin.sym} 2000 930 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1960 900 0 0 {name=l67 lab=vbmix}
+C {lab_pin.sym} 2000 900 0 0 {name=l68 lab=vss}
+T {keeper, holds tp low so the template start hardly kicks the gate} 1920 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l69 lab=tn}
+C {lab_pin.sym} 2420 930 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 2380 900 0 0 {name=l71 lab=vbmix}
+C {lab_pin.sym} 2420 900 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 0 {name=l73 lab=tmplb}
+C {lab_pin.sym} 300 1230 0 0 {name=l74 lab=vss}
+T {wire estimate, 2 fF} 240 1250 0 0 0.2 0.2 {}
