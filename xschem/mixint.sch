@@ -68,30 +68,6 @@ T {integrating cap, about 130 fF} 1920 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 2400 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
-T {wire estimate, 3 fF} 240 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l39 lab=outn}
-C {lab_pin.sym} 720 630 0 0 {name=l40 lab=vss}
-T {wire estimate, 3 fF} 660 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1140 570 0 0 {name=l41 lab=gp}
-C {lab_pin.sym} 1140 630 0 0 {name=l42 lab=vss}
-T {wire estimate, 2 fF} 1080 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 570 0 0 {name=l43 lab=gn}
-C {lab_pin.sym} 1560 630 0 0 {name=l44 lab=vss}
-T {wire estimate, 2 fF} 1500 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 600 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1980 570 0 0 {name=l45 lab=tp}
-C {lab_pin.sym} 1980 630 0 0 {name=l46 lab=vss}
-T {wire estimate, 1 fF} 1920 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 570 0 0 {name=l47 lab=tn}
-C {lab_pin.sym} 2400 630 0 0 {name=l48 lab=vss}
-T {wire estimate, 1 fF} 2340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l49 lab=tp}
 C {lab_pin.sym} 320 930 0 0 {name=l50 lab=tp}
@@ -125,7 +101,3 @@ C {lab_pin.sym} 2420 870 0 0 {name=l69 lab=tn}
 C {lab_pin.sym} 2420 930 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2380 900 0 0 {name=l71 lab=vbmix}
 C {lab_pin.sym} 2420 900 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l73 lab=tmplb}
-C {lab_pin.sym} 300 1230 0 0 {name=l74 lab=vss}
-T {wire estimate, 2 fF} 240 1250 0 0 0.2 0.2 {}
