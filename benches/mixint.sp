@@ -94,6 +94,7 @@ let gate_set = -1
 meas tran gate_on avg gate from=$&te to=$&t_on
 meas tran gate_set avg gate from=3465n to=3514n
 let gate_step_mv = (gate_on - gate_set)*1e3
+let gate_step_abs_mv = abs(gate_step_mv)
 
 if cs_a < 0 | cs_b < 0 | cm_a < 0 | cm_b < 0 | cm_c < 0 | cm_d < 0 | gate_on < 0 | gate_set < 0
   echo "Error: a measure is missing"
@@ -103,5 +104,6 @@ echo "rate_mv_ns = $&rate_mv_ns"
 echo "rate_settled_mv_ns = $&rate_settled_mv_ns"
 echo "cm_drop_mv = $&cm_drop_mv"
 echo "gate_step_mv = $&gate_step_mv"
+echo "gate_step_abs_mv = $&gate_step_abs_mv"
 .endc
 .end

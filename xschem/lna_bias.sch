@@ -269,9 +269,9 @@ T {wire estimate, 1 fF} 1920 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=M33 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 0 {name=l181 lab=nd}
 C {lab_pin.sym} 320 3030 0 0 {name=l182 lab=ddump}
-C {lab_pin.sym} 280 3000 0 0 {name=l183 lab=hold}
+C {lab_pin.sym} 280 3000 0 0 {name=l183 lab=holdd}
 C {lab_pin.sym} 320 3000 0 0 {name=l184 lab=vdd}
-T {steers the mirror into the dump while the hold is open} 240 3050 0 0 0.2 0.2 {}
+T {steers the mirror into the dump while the hold is open; turns off only after M31 is on} 240 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3000 0 0 {name=M34 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2970 0 0 {name=l185 lab=ddump}
 C {lab_pin.sym} 740 3030 0 0 {name=l186 lab=vss}
@@ -469,3 +469,18 @@ C {sg13g2_pr/cap_cpara.sym} 300 5400 0 0 {name=C92 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 300 5370 0 0 {name=l471 lab=rfoot}
 C {lab_pin.sym} 300 5430 0 0 {name=l472 lab=vss}
 T {wire estimate, 2 fF} 240 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 5700 0 0 {name=M55 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 5670 0 0 {name=l481 lab=vdd}
+C {lab_pin.sym} 740 5730 0 0 {name=l482 lab=holdd}
+C {lab_pin.sym} 700 5700 0 0 {name=l483 lab=holdt}
+C {lab_pin.sym} 740 5700 0 0 {name=l484 lab=vdd}
+T {hold delayed by two gates: the dump switch M33 opens after M31 closes, so the mirror is never left without a path; with both off, nd rose 0.4 V and kicked vbn by 5 mV} 660 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 5700 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 5670 0 0 {name=l485 lab=holdd}
+C {lab_pin.sym} 1160 5730 0 0 {name=l486 lab=vss}
+C {lab_pin.sym} 1120 5700 0 0 {name=l487 lab=holdt}
+C {lab_pin.sym} 1160 5700 0 0 {name=l488 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 5700 0 0 {name=C93 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 5670 0 0 {name=l489 lab=holdd}
+C {lab_pin.sym} 1560 5730 0 0 {name=l490 lab=vss}
+T {wire estimate, 2 fF} 1500 5750 0 0 0.2 0.2 {}
