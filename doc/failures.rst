@@ -407,3 +407,57 @@ Trip point pulled by the strobe's track
 An ``lclk`` track that reached its trunk past one half coupled 0.06 fF more to ``ob`` than to
 ``oa``, and moved the trip point at fast by about 1 mV (``latch_threshold_low`` 17.02 mV against
 17 mV). The ``lclk`` and ``nbias`` trunks now run on the axis.
+
+Discharge current spread over corners
+-------------------------------------
+
+The first ``vbmix`` came from a peaking UT/R source, and the discharge current
+over the integrator capacitance ran from 2.7 uA at slow to 6.75 uA at fast
+(0.6 to 1.5 times tt) against a window of -14 % to +20 %. Cause: the peaking
+current follows the rppd corner and the temperature slope of UT, while the
+discharge device near threshold follows VT. Fix, in two steps: an always-on
+reference whose current is set by transistors alone (a triode MOS in a
+beta-multiplier with a cascode and a start-up pull-up), and a replica of a
+third of a discharge side whose drain a PMOS loop holds 0.12 V below ``vdd``,
+where the real discharge drains sit, so ``vbmix`` is the gate voltage that
+gives the replica's current at the real drain voltage. The discharge devices
+became 12 um / 0.3 um in weak inversion. The settled slope is then 35.6 to
+41.2 mV/ns over the seven corners (``mixint`` bench, schematic, 38.1 at tt).
+The reference is self-biased, so it has the ``startup`` bench and its own row.
+
+Discharge rate at tap 0 pulled by the LNA bias hold
+---------------------------------------------------
+
+With the settled slope flat, the slope inside tap 0's template after a 1 us
+off time was still 20.8 to 37.7 mV/ns (tt 28.6, -27 % at ss_bcs, +32 % at
+fast; ``mixint`` bench at tt, slow, fast and the four crossings, schematic).
+Waveforms: the discharge gates sat on ``vbmix`` until 5.4 ns after ``en``,
+when the LNA bias hold closed; ``vbn`` then stepped up 3.4 to 5 mV, the LNA
+gate followed by 1 mV over 2 ns, and the LNA output fell 10 to 30 mV during
+the template, which the 96 fF coupling capacitors carried to the discharge
+gates (-13 mV at tt, -24 mV at ss_bcs against -4 mV in a settled strobe).
+Cause: the mirror current is steered from a dump diode (``M33``) to ``vbn``
+(``M31``); ``M33`` opened on ``hold`` while ``M31`` closed one inverter later
+on ``holdt``, so for about 0.3 ns the mirror had no path, its drain ``nd``
+rose 0.4 V, and that charge went into ``vbn`` when ``M31`` closed.
+Tried and dropped: closing the hold at 2 ns instead of 5.4 ns (the mirror has
+not settled then, ``vbn`` fell 35 mV, worse), and driving ``M31`` from
+``holdb`` (its slower edge left the gap open). Fix: ``M33`` now takes a copy of
+``hold`` delayed by two gates (``M55``/``M56``), so it opens only after ``M31``
+has closed. The slope at tap 0 is then 30.9 to 42.2 mV/ns over the seven
+corners with 35.4 at tt (-12.5 % at slow, +19.2 % at ss_bcs), inside the
+window, and the gate step is 1.0 to 4.2 mV at tt, slow, fast and two
+crossings, but 5.9 mV at ss_bcs and 9.2 mV at ff_wcs against 5 mV: a residual
+``vbn`` dip of 3 to 4 mV at the hold, now of the other sign, from the foot
+switch and its dummy.
+
+Whole-receiver operating point lost at slow
+-------------------------------------------
+
+Once the always-on reference joined ``lna_bias``, the ``prbs`` sweep deck
+stopped at slow with "Transient op failed, timestep too small" and every node
+NaN; gmin stepping and source stepping both failed, and ``reltol=1e-4`` made
+it fail sooner. With ``en`` low at time zero the LNA, the line and the hold
+nodes float. A 1 Tohm shunt from every node to ground (``.option rshunt``,
+1 pA at the rail against the 18 nA that the ``vbn`` hold leaks) lets the
+operating point converge; the whole-receiver decks now carry it.
