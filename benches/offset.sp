@@ -10,15 +10,16 @@ ren en_source en 50
 xbias en vbn vbmix vdd 0 lna_bias
 
 * Differential input at the coupling caps; 500 ohm stands in for the LNA's output
-vinp inp_source 0 dc 0 pulse(0 {amp/2} 7n 100p 100p 2.5n 1u)
-vinn inn_source 0 dc 0 pulse(0 {-amp/2} 7n 100p 100p 2.5n 1u)
+vinp inp_source 0 dc 0 pulse(0 {amp/2} 3n 100p 100p 2.5n 1u)
+vinn inn_source 0 dc 0 pulse(0 {-amp/2} 3n 100p 100p 2.5n 1u)
 rinp inp_source inp 500
 rinn inn_source inn 500
 
-* Strobes through kit buffers: release at 6 ns, template 8 to 9 ns, decision at 9.2 ns
-vrst rst_source 0 pulse(0 {vdd} 6n 100p 100p 20n 1u)
-vtmpl tmpl_source 0 pulse(0 {vdd} 8n 100p 100p 0.9n 1u)
-vlclk lclk_source 0 pulse(0 {vdd} 9.2n 100p 100p 5n 1u)
+* Strobes through kit buffers: release at 2 ns, template 4 to 4.9 ns, decision at 5.2 ns.
+* The bias is settled from the operating point, so nothing is gained by waiting longer.
+vrst rst_source 0 pulse(0 {vdd} 2n 100p 100p 20n 1u)
+vtmpl tmpl_source 0 pulse(0 {vdd} 4n 100p 100p 0.9n 1u)
+vlclk lclk_source 0 pulse(0 {vdd} 5.2n 100p 100p 5n 1u)
 xbrst rstb rst_source vdd 0 sg13g2_buf_2
 xbtmpl tmpl tmpl_source vdd 0 sg13g2_buf_2
 xblclk lclk lclk_source vdd 0 sg13g2_buf_4
@@ -29,7 +30,7 @@ xlatch outp outn thp thn lclk q qb valid vdd 0 latch
 
 .save v(outp) v(outn) v(q) v(lclk) v(vdd)
 * The decision instant is taken at 0.6 V, vdd/2 at the typical corner where this row is judged
-.tran 0.5n 14n 0 10p
+.tran 0.5n 10n 0 20p
 
 .control
 * Integrator output with no signal
@@ -41,17 +42,20 @@ setplot const
 let vos = tran.quiet
 let threshold = tran.half
 
-* Bisect the input for the latch's trip
-let lo = -0.8
-let hi = 0.8
+* Bisect the input for the latch's trip. The input reaches the integrator output at about
+* one eighth, so -0.3 to 0.7 V covers about -37 to 87 mV there (trip 20 mV plus seven
+* sigmas of the drawn core either way), and 11 halvings leave 0.5 mV at the input, about
+* 0.06 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
+let lo = -0.3
+let hi = 0.7
 let step = 0
-while step < 16
+while step < 11
   setplot const
   let mid = (lo + hi) / 2
   alterparam amp = $&mid
   reset
   run
-  meas tran qend find v(q) at=13.5n
+  meas tran qend find v(q) at=9.5n
   setplot const
   if tran.qend > threshold
     let hi = mid
@@ -63,11 +67,11 @@ end
 
 * Integrator output at the trip, which must lie inside the range searched
 setplot const
-if lo < -0.79
+if lo < -0.29
   echo "Error: the trip lies below the range searched"
   quit 1
 end
-if hi > 0.79
+if hi > 0.69
   echo "Error: the trip lies above the range searched"
   quit 1
 end
