@@ -86,18 +86,20 @@ link: setup
 	@grep -h "taps by bit\|decisions\|payload sent\|did not lock" build/signoff/uwb_rx.sim.link/spec/link/tt/command.log
 
 # Crossed corners, once, outside CI: each block's shortest bench, then the datasheet table
+# Cores for the runs outside CI: make crossed JOBS=4
+JOBS ?= $(shell nproc)
 CROSSED_BENCHES := lna_ac lna_settle latch tmplgen seq_check taps dline_hold off mixint
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossed: netlists cosim
-	set -o pipefail; signoff sim crossed/uwb_rx_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $$(nproc) --out build/crossed | tee build/crossed.log
-	python3 -m uwbrx.tables build/crossed/spec/values.csv --out doc/crossed.rst \
-	  --source "make crossed (signoff sim crossed/uwb_rx_crossed.toml)"
+	set -o pipefail; signoff sim crossed/uwb_rx_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed | tee build/crossed.log
+	python3 -m uwbrx.tables build/crossed/spec/values.csv --out build/crossed/table.rst \
+	  --source "make crossed (signoff sim crossed/uwb_rx_crossed.toml)" --into doc/datasheet.rst --marker crossed
 
 # Mismatch run of the whole receiver, outside CI: prbs at tt, 8 seeds
 mismatch: netlists cosim
-	set -o pipefail; signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $$(nproc) --out build/mismatch | tee build/mismatch.log
-	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out doc/mismatch.rst \
-	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)"
+	set -o pipefail; signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
+	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out build/mismatch/table.rst \
+	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)" --into doc/datasheet.rst --marker mismatch
 
 # Offset contributors of the latch schematic at tt
 contrib: netlists

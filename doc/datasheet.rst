@@ -4,8 +4,14 @@ uwb_rx datasheet
 uwb_rx receives on-off-keyed Gaussian monocycles near 400 MHz at 30 mVpp differential and decides
 each bit in a clocked correlator that draws charge only while the received pulse and its template
 coincide. You supply the bit timing (``en`` and ``clk``), the decision threshold (``thp/thn``) and the
-tap select from the acquisition controller. Every figure below comes from ngspice runs of the leaf
-cells' schematics, with estimated wire loads and the kit's junction areas. No layout exists yet.
+tap select from the acquisition controller.
+
+Views. The correlator (``mixint``) and the latch (``latch``) are drawn in Magic and extracted
+(capacitance only); every bench that uses them simulates the extracted netlist, marked "extracted
+core" below. The LNA, its bias, the delay line, the template generator and the sequencer are
+schematics with estimated wire loads and the kit's junction areas, marked "schematic". A figure
+marked "schematic core" comes from a run with ``--schematic``. The real-number model is not built
+yet, so no figure comes from it.
 
 Pins
 ----
@@ -45,7 +51,10 @@ Operating conditions
 --------------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff,
-1.32 V, 85 C, best-case passives).
+1.32 V, 85 C, best-case passives). The crossings, run once outside CI (``make crossed``), are
+ss_cold_hv (ss, 1.32 V, -20 C, worst-case passives), ff_hot_lv (ff, 1.08 V, 85 C, best-case
+passives), ss_bcs (ss, 1.08 V, -20 C, best-case passives) and ff_wcs (ff, 1.32 V, 85 C, worst-case
+passives).
 
 Timing of one bit
 -----------------
@@ -55,7 +64,9 @@ the bit period. The template at tap k starts T_fix + k tau after the rise of ``c
 ``lclk`` rises about 0.2 ns after the template ends, and the latch holds ``q`` until the next
 decision. The controller samples ``q`` at the fall of ``clk`` and changes ``sel`` 2 ns later.
 
-After power-up, hold ``en`` high for at least 94 ns before the first bit. The LNA bias holds charge
+After power-up, wait 10 us for the always-on reference of ``vbmix`` (``startup``: 3.8 to 9.2 us after
+a 1 us or 10 us supply ramp, at every corner), then hold ``en`` high for at least 94 ns before the
+first bit. The LNA bias holds charge
 only while ``en`` is high, and its cold wake-up takes up to 85 ns of enable time
 (``lna_settle``: 60 ns at tt, 85 ns at slow, 45 ns at fast). Once it is charged, each enable after
 an off time of 1 us settles the gain within 5 ns (``lna_settle``, third enable, see the table).
@@ -63,109 +74,199 @@ an off time of 1 us settles the gain within 5 ns (``lna_settle``, third enable, 
 Performance
 -----------
 
-Figures from ``signoff sim`` runs of the named bench at each corner, schematic.
+Every row of the specification and the project's own rows, from the CI run named in the table's
+first line (``signoff run signoff/uwb_rx.toml``, extracted core, the rest schematic). The table is
+written by ``uwbrx/tables.py`` from that run's ``values.csv``; the limits are in
+``signoff/uwb_rx.limits.toml`` and ``signoff/uwb_rx.toml``. Rows judged at tt alone have one column.
+
+.. begin signoff
+
+.. end signoff
+
+Integrator
+----------
+
+``mixint`` bench: the receiver's bias, LNA, correlator and latch after a 1 us off time, no signal.
+``rate`` is the integrator's common-mode slope inside tap 0's template, that is discharge current
+over integrator capacitance; ``settled`` is the same slope in a strobe 1.45 us into a long enable;
+the gate step is the discharge gates at the template's start against their level late in the off
+time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Bench
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - LNA gain, least over 275 to 525 MHz
-     - ``lna_ac``
-     - 19.8 dB
-     - 19.3 dB
-     - 19.7 dB
-     - 14 dB or more
-   * - LNA supply current when on
-     - ``lna_ac``
-     - 1.90 mA
-     - 1.27 mA
-     - 2.62 mA
-     -
-   * - Input and cascode V_DS - V_DSAT, least
-     - ``lna_ac``
-     - 131, 172 mV
-     - 65, 301 mV
-     - 209, 51 mV
-     - 50 mV budget
-   * - LNA gain error 5 ns after enable
-     - ``lna_settle``
-     - 0.85 dB
-     - 1.83 dB
-     - 1.23 dB
-     - 1 dB or less
-   * - Input-gate step 5 ns after enable
-     - ``lna_settle``
-     - 2.6 mV
-     - 3.8 mV
-     - 4.5 mV
-     - 5 mV budget
-   * - Tap delay tau
-     - ``taps``
-     - 167 ps
-     - 266 ps
-     - 117 ps
-     - 144 to 176 ps at tt, 120 to 200 ps (stretch)
-   * - Template width Tw
-     - ``tmplgen``
-     - 1.00 ns
-     - 1.38 ns
-     - 0.86 ns
-     - 0.8 to 1.4 ns budget
-   * - Latch trip point at ``inp - inn``
-     - ``latch``
-     - 19.5 mV
-     - 18.2 mV
-     - 22.1 mV
-     - 17 to 23 mV
-   * - One-level at tap 8, least of 64 bits
-     - ``prbs``
-     - 39.2 mV
-     - 22.0 mV
-     - 45.9 mV
-     - 65 / 40 / 40 mV budget
-   * - PRBS bits decoded right of 64
-     - ``prbs``
-     - 64
-     - 64
-     - 64
-     - 64
-   * - Preamble pulses to lock, locked tap
-     - ``link``
-     - 18, tap 8
-     - 14, tap 9
-     - 19, tap 8
-     - 32 pulses, within 1 tap of 8
-   * - Payload bits right of 16
-     - ``link``
-     - 16
-     - 16
-     - 16
-     - 16
-   * - Average power at 1 Mb/s
-     - ``power``
-     - 40.3 uW
-     -
-     -
-     - 120 uW or less
-   * - Off current as a share of the LNA on current
-     - ``off``
-     -
-     -
-     - 0.033 %
-     - 1 % or less
+   * - Corner
+     - View
+     - rate (mV/ns)
+     - settled (mV/ns)
+     - gate step (mV)
+     - common-mode drop (mV)
+   * - tt
+     - extracted core
+     - 30.07
+     - 34.23
+     - 3.58
+     - 36.2
+   * - slow
+     - extracted core
+     - 25.97
+     - 33.76
+     - -1.39
+     - 33.6
+   * - fast
+     - extracted core
+     - 32.68
+     - 36.67
+     - 4.79
+     - 38.3
+   * - tt
+     - schematic core
+     - 35.36
+     - 38.11
+     - 2.94
+     - 39.2
+   * - slow
+     - schematic core
+     - 30.93
+     - 37.15
+     - -2.45
+     - 37.0
+   * - fast
+     - schematic core
+     - 38.66
+     - 41.23
+     - 4.16
+     - 40.9
+   * - ss_cold_hv
+     - schematic core
+     - 33.73
+     - 38.39
+     - -1.01
+     - 37.8
+   * - ff_hot_lv
+     - schematic core
+     - 36.21
+     - 38.48
+     - 1.89
+     - 39.0
+   * - ss_bcs
+     - schematic core
+     - 42.16
+     - 41.21
+     - 5.94
+     - 49.0
+   * - ff_wcs
+     - schematic core
+     - 36.33
+     - 35.64
+     - 9.24
+     - 38.3
 
-At 1 Mb/s and tt the LNA takes 29.8 uW, the biases 5.7 uW and the rest (correlator, latch, line,
-template and strobe gates) 4.8 uW (``power``). The correlator's template switches pass 37.2 fC while
-the template is high and 0.5 fC in the rest of the two bits, so the correlator draws its charge
-while the template is high, as the technique intends.
+The window of the ``discharge_rate`` row is -14 % to +20 % of tt in the view that CI runs (25.9 to
+36.1 mV/ns on the extracted core); the schematic core holds -12.5 % to +19.2 % of its own tt over
+all seven corners. The drawn correlator is slower than its schematic by 15 % at tt inside tap 0's template and by
+10 % settled, from the wiring on the integrating nodes. Figures of the schematic core come from
+``signoff sim ... mixint --schematic`` runs of this revision; those of the extracted core from
+``signoff sim signoff/uwb_rx.toml mixint``. The gate step misses its 5 mV budget at ss_bcs and ff_wcs (``signoff/pending``).
+The crossed-corner values on the extracted core are in the crossed-corner table below.
 
-The two plots are drawn by ``make plots`` (``uwbrx/plots.py``) from the full ``signoff run`` of the
-schematic.
+Each integrating node carries 180 fF at tt on the schematic core (AC run at 100 MHz with the
+precharge off and ``lclk`` low, no wiring): 151 fF from the correlator, of which the MIM is about
+120 fF, and 29 fF from the latch's input pair, inside the 100 to 200 fF budget.
+
+Offset
+------
+
+``offset`` bench, 30 mismatch seeds a corner, trip point found by bisection and referred to the
+integrator output, extracted core. Run before CI on this revision's core with the bench's earlier
+search settings (17 transients of 14 ns at a 10 ps step; CI runs the faster settings now in the
+bench, whose nominal trip differs by 0.02 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Mean
+     - Integrator alone (quiet output), sigma
+     - Latch trip at the integrator output, sigma
+   * - tt
+     - 4.69 mV
+     - -2.39 mV
+     -
+     -
+   * - slow
+     - 4.95 mV
+     - -0.74 mV
+     -
+     -
+   * - fast
+     - 5.22 mV
+     - -2.19 mV
+     - 2.27 mV
+     - 4.89 mV
+
+The nominal core trips 2.80 mV below the threshold at tt (17.14 mV at the integrator output against
+20 mV): the latch alone trips at 19.15 mV from 150 fF sources (``latch``, extracted), and the
+drawn correlator's nodes move it further. The latch's own contributor table (``make contrib``,
+schematic) gives 4.14 mV root sum of squares; each device's share is in ``doc/failures.rst``.
+
+Mismatch run of the receiver
+----------------------------
+
+``make mismatch``: ``prbs`` at tt with 8 mismatch seeds on the extracted core, and the nominal part
+(``tt``). ``prbs_mismatch`` counts the bits decoded right of 64; the one-level is the least
+integrator output over the ones and the zero-level the largest over the zeros, at the decision.
+The one-level must clear the 20 mV threshold by three offset sigmas (34.1 mV at tt) and the
+zero-level stay below it by as much (5.9 mV).
+
+.. begin mismatch
+
+.. end mismatch
+
+Crossed corners
+---------------
+
+``make crossed``: each block's shortest bench at the four crossings, once, outside CI, on the
+extracted core. Rows restricted to one corner by the specification (``off_current`` at fast,
+``power_1mbps`` and ``tap_delay`` at tt) are not judged here; the ``off`` bench still prints its
+figures in ``build/crossed.log``.
+
+.. begin crossed
+
+.. end crossed
+
+Power
+-----
+
+At 1 Mb/s and tt (``power``, extracted core, run before CI) the receiver takes 50.1 uW: the LNA
+31.6 uW, the biases 12.2 uW, of which the always-on reference of ``vbmix`` is about 6.5 uW, and the
+rest (correlator, latch, line, template and strobe gates) 6.2 uW, the correlator's supply 0.7 uW
+of it. The plan's budget is 50 uW and the row 120 uW. The off current at fast is 0.33 % of the LNA's
+on current (``off``), most of it the always-on reference.
+
+Drawn core
+----------
+
+``signoff run signoff/core.toml`` judges DRC, LVS and extraction of the two cells, the
+``core_trip`` row on the drawn latch, and two planted faults (a missing via in the correlator, which
+LVS must catch, and a threshold tail drawn 1.5 times the signal tail, which ``core_trip`` must
+catch). The correlator is 792 um2 and the latch 1428 um2.
+
+The correlator draws its discharge pair and its template switches as a cross-coupled quad about a
+vertical axis, with the injection dummies and the keepers as mirrored pairs and the template
+inverter on the axis; the integrating MIMs mirror each other. The latch is drawn about a mirror axis
+with its pairs common-centroid in shared-diffusion fingers and its twin tracks crossed at the axis.
+
+.. image:: layout_mixint.png
+
+.. image:: layout_latch.png
+
+Curves
+------
+
+The two plots are drawn by ``make plots`` (``uwbrx/plots.py``) from a full ``signoff run`` of the
+receiver.
 
 .. image:: lna_gain.png
 

@@ -104,13 +104,13 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - F2
      - The discharge current is 2.7 uA at slow, 4.5 uA at tt and 6.75 uA at fast, so the one-level at slow is 22.0 mV against the 20 mV threshold.
      - serious
-     - See V3.
-     - ``prbs`` prints ``one_level_mv`` and ``zero_level_mv`` at every corner; ``mixint`` bench; ``make crossed``.
+     - ``vbmix`` comes from an always-on MOS-only reference and a replica of a third of a discharge side whose drain is held 0.12 V below ``vdd``; the discharge devices run in weak inversion (see V3). One-level and zero-level: see the datasheet.
+     - ``prbs`` prints ``one_level_mv`` and ``zero_level_mv`` at every corner; ``discharge_rate`` row (``mixint``); ``make crossed``; ``make mismatch``.
    * - F3
      - ``lna_settle`` is 1.83 dB at slow and 1.23 dB at fast, and the discharge gates step 25 mV at slow at the enable edge.
      - serious
-     - See V4.
-     - ``lna_settle`` at every corner; ``make crossed``.
+     - The cascode bias and the input-gate network were sized at the worst passives and -20 C, and the bias hold steers its mirror between a dump and ``vbn`` (see V4). ``lna_settle``: 0.21, 0.03 and 0.26 dB at tt, slow and fast, settled within 0.6, 0.9 and 0 ns of the 5 ns point; the discharge gates step 1.0, 5.0 and 0.9 mV there.
+     - ``lna_settle`` row at every corner; ``discharge_gate_step`` row (``mixint``); ``make crossed``.
    * - F4
      - ``lna_ac`` and ``lna_settle`` loaded the integrator with a 5 fF stand-in, while the latch adds more.
      - moderate
@@ -144,10 +144,10 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - V3
      - Plus or minus 20 % of discharge current does not hold the one-level at 40 mV once the MIM corner is counted; a 10 mV step at the discharge gates moves the current by +35 % / -26 %.
      - moderate
-     - Discharge current over integrator capacitance within -14 % to +20 % of tt, MIM corner counted; discharge-gate step 5 mV or less.
-     - ``mixint`` bench at every corner; ``make crossed``; ``prbs``.
+     - Discharge current over integrator capacitance within -14 % to +20 % of tt, MIM corner counted, inside tap 0's template after a 1 us off time; discharge-gate step 5 mV or less. The bias hold's dump switch now opens only after the ``vbn`` switch closes, which removed a 5 mV kick on ``vbn`` at 5.4 ns. Drawn correlator: 30.07, 25.97 and 32.68 mV/ns at tt, slow and fast (-13.6 %, +8.7 %), gate step 3.6, 1.4 and 4.8 mV. The crossings are in the datasheet; the gate step misses at two of them (``signoff/pending``).
+     - ``discharge_rate`` and ``discharge_gate_step`` rows (``mixint``) at every corner; ``make crossed``; ``prbs``.
    * - V4
      - The LNA's input-gate recovery sized at nominal passives leaves 6.0 to 7.5 mV on the gates 5 ns after the edge at slow.
      - moderate
-     - The gate network is sized at worst passives and -20 C.
+     - The gate network is sized at worst passives and -20 C: 1.16 kohm gate resistors and a cascode gate fed through 3.9 kohm; the input gates step 0.7, 0.05 and 0.9 mV 5 ns after the edge at tt, slow and fast (``lna_settle``).
      - ``lna_settle`` at every corner and ``make crossed``.

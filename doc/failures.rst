@@ -461,3 +461,17 @@ it fail sooner. With ``en`` low at time zero the LNA, the line and the hold
 nodes float. A 1 Tohm shunt from every node to ground (``.option rshunt``,
 1 pA at the rail against the 18 nA that the ``vbn`` hold leaks) lets the
 operating point converge; the whole-receiver decks now carry it.
+
+Offset bench too slow for CI
+----------------------------
+
+With the always-on reference and the drawn core, one ``offset`` sample took
+about six CPU minutes on a loaded machine, and the row runs 30 samples at three
+corners in CI. Each of its 17 transients started from an operating point that
+needed dynamic gmin stepping and ran 14 ns at a 10 ps step limit, 6 ns of it
+idle before the integrator was released. The strobes now come 4 ns earlier
+(the bias is settled from the operating point), the search runs 11 halvings
+over -0.3 to 0.7 V at the input (about -37 to 87 mV at the integrator output,
+0.06 mV resolution there), and the step limit is 20 ps. The nominal offset of
+the drawn core moved from -2.799 to -2.816 mV, and one sample took 79 CPU
+seconds. A 1 Tohm node shunt did not remove the gmin stepping and saved 3 %.

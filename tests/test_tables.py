@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from uwbrx.tables import corner_table, read_values
+from uwbrx.tables import corner_table, read_values, splice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -42,3 +42,18 @@ def test_wrong_header_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         read_values(CASES / "values_absent.csv")
+
+
+def test_splice_replaces_only_the_marked_lines():
+    document = "Title\n\n.. begin crossed\n\nold table\n\n.. end crossed\n\nAfter\n"
+    spliced = splice(document, "new table\n", "crossed")
+    assert spliced == "Title\n\n.. begin crossed\n\nnew table\n\n.. end crossed\n\nAfter\n"
+    # a second splice gives the same document, so the make target can run again
+    assert splice(spliced, "new table\n", "crossed") == spliced
+
+
+def test_splice_without_its_markers_fails():
+    with pytest.raises(ValueError, match="begin crossed"):
+        splice("Title\n.. begin mismatch\n.. end mismatch\n", "table\n", "crossed")
+    with pytest.raises(ValueError, match="begin crossed"):
+        splice("Title\n.. end crossed\n.. begin crossed\n", "table\n", "crossed")

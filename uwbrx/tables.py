@@ -52,11 +52,24 @@ def corner_table(records, limits=None):
     return "\n".join(lines) + "\n"
 
 
+def splice(document, block, marker):
+    """The document with the lines between its two marker comments replaced by block."""
+    begin, end = f".. begin {marker}", f".. end {marker}"
+    lines = document.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == begin]
+    ends = [index for index, line in enumerate(lines) if line.rstrip() == end]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError(f"the document needs one '{begin}' line and one '{end}' line after it")
+    return "".join(lines[:starts[0] + 1]) + "\n" + block + "\n" + "".join(lines[ends[0]:])
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet table from signoff's values.csv")
     parser.add_argument("values", help="values.csv of a signoff sim run")
     parser.add_argument("--out", required=True, help="rst file to write")
     parser.add_argument("--source", default="", help="the command that made the values, for the file's first line")
+    parser.add_argument("--into", help="document whose '.. begin MARKER' to '.. end MARKER' lines take the table too")
+    parser.add_argument("--marker", default="", help="marker name for --into")
     options = parser.parse_args()
 
     # Read the records, then write the table
@@ -68,6 +81,12 @@ def main():
     text += f"\nNetlists: {', '.join(netlists)}.\n"
     Path(options.out).write_text(text)
     print(f"wrote {options.out} ({len(records)} values)", flush=True)
+    if options.into:
+        if not options.marker:
+            raise ValueError("--into needs --marker")
+        document = Path(options.into)
+        document.write_text(splice(document.read_text(), text, options.marker))
+        print(f"wrote the table into {options.into} at {options.marker}", flush=True)
     return 0
 
 

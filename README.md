@@ -73,6 +73,12 @@ The project needs the `signoff` command, which is installed on the machine and i
 sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
+`signoff/core.toml` judges the drawn correlator and latch: DRC, LVS and extraction, the
+`core_trip` row and the two planted core faults. Outside CI, `make crossed` runs each block's
+shortest bench at the four crossed corners and `make mismatch` runs `prbs` on 8 mismatch parts;
+both write their table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make layout-plots`
+redraws the layout pictures.
+
 To run one bench at one corner while you design:
 
 ```
@@ -91,16 +97,18 @@ signoff sim signoff/uwb_rx.toml lna_ac --corner slow
 | `uwbrx/` | Python: stimulus writer, whole-receiver benches (`link`, `prbs`, `power`, `sequencing`) and measurements |
 | `tests/` | pytest tests of the measurements and the controller; `tests/cases/` holds their inputs |
 | `signoff/` | the signoff configuration, the copy of the locked limits, and the pending list |
-| `doc/` | datasheet, design review table, design failure log |
+| `layout/` | Magic Tcl scripts of the drawn cells `mixint` and `latch`, and `common.tcl` that both use |
+| `crossed/`, `mismatch/` | configurations of the runs outside CI: crossed corners (`make crossed`) and the receiver's mismatch run (`make mismatch`) |
+| `doc/` | datasheet, design review table, design failure log, layout pictures |
 
 ## Cells
 
 | cell | ports | function |
 |---|---|---|
 | `lna` | `rfp rfn outp outn vbn en vdd vss` | differential cascode with PMOS triode loads, MIM input coupling, enable switching of cascode and load |
-| `lna_bias` | `en vbn vbmix vdd vss` | LNA mirror from one VGS across a resistor, peaking source for `vbmix`, holds on both biases |
-| `mixint` | `inp inn tmpl rstb outp outn vbmix vdd vss` | clocked correlator: precharged integrating MIMs discharged through a gated pair |
-| `latch` | `inp inn thp thn lclk q qb valid vdd vss` | StrongARM with a signal pair and a threshold pair on separate tails, NOR set-reset output |
+| `lna_bias` | `en vbn vbmix vdd vss` | LNA mirror from one VGS across a resistor, steered between a dump and the `vbn` hold; `vbmix` from an always-on MOS-only reference and a replica of the discharge devices at their drain voltage |
+| `mixint` | `inp inn tmpl rstb outp outn vbmix vdd vss` | clocked correlator: precharged integrating MIMs discharged through a weak-inversion pair gated by the template, with injection dummies and keepers; drawn (`layout/mixint.tcl`) |
+| `latch` | `inp inn thp thn lclk q qb valid vdd vss` | StrongARM with a signal pair and a threshold pair on mirror tails of their own, NOR set-reset output; drawn (`layout/latch.tcl`) |
 | `dline` | `in sel0 sel1 sel2 sel3 en out vdd vss` | 16 taps of two current-starved inverters, own mirror, NAND2/NAND4 16:1 mux |
 | `tmplgen` | `in tmpl done vdd vss` | `tmpl = in AND NOT(delayed in)`, `done` at the template's end |
 | `seq` | `clk done rstb lclk vdd vss` | `rstb` from `clk`, `lclk` set by the rising edge of `done` while `clk` is high |
@@ -123,11 +131,14 @@ the slowest cold wake-up of the LNA bias, and the controller is held in reset fo
 | `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
 | `off` | `en` low with `clk` high after a launched edge, then with `clk` low | `ratio_pct` (the larger of the two against the LNA's on current) |
 | `offset` | integrator and latch, trip found by bisection, 30 seeds | `offset_mv` |
+| `mixint` | bias, LNA, correlator and latch after a 1 us off time | `rate_mv_ns` (tap 0), `rate_settled_mv_ns`, `gate_step_abs_mv`, `cm_drop_mv` |
+| `startup` | the bias after 1 us and 10 us supply ramps and with `en` toggling | `failed_starts`, start times |
 | `sequencing` | taps 0, 8 and 15, three bits each | `early_lclk` |
 | `lna_ac` | LNA loaded by `mixint`, source network | `gain_min_db`, headroom of input and cascode devices |
 | `lna_settle` | third enable after a 1 us off time | `gain_error_db`, `wake_cold_ns`, `gate_step_mv` |
 | `taps` | delay line, all 16 taps | `delay_ps`, `tap0_ps`, `clear_ps` |
-| `latch`, `tmplgen`, `seq_check`, `dline_hold` | block checks | trip point, template width, strobe order, held line nodes |
+| `latch`, `tmplgen`, `seq_check`, `dline_hold` | block checks | trip point, kick, decision time, template width, strobe order, held line nodes |
+| `latch_contrib` (outside CI) | each latch device's VT shifted by its mismatch sigma | offset contributor table (`make contrib`) |
 
 ## Packages
 
