@@ -43,13 +43,13 @@ let vos = tran.quiet
 let threshold = tran.half
 
 * Bisect the input for the latch's trip. The input reaches the integrator output at about
-* one eighth, so -0.3 to 0.7 V covers about -37 to 87 mV there (trip 20 mV plus seven
-* sigmas of the drawn core either way), and 11 halvings leave 0.5 mV at the input, about
-* 0.06 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
-let lo = -0.3
-let hi = 0.7
+* one eighth, so -0.15 to 0.45 V covers about -19 to 56 mV there (the nominal trip, 17 mV,
+* plus seven sigmas of the drawn core either way), and 9 halvings leave 1.2 mV at the input,
+* 0.15 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
+let lo = -0.15
+let hi = 0.45
 let step = 0
-while step < 11
+while step < 9
   setplot const
   let mid = (lo + hi) / 2
   alterparam amp = $&mid
@@ -67,11 +67,11 @@ end
 
 * Integrator output at the trip, which must lie inside the range searched
 setplot const
-if lo < -0.29
+if lo < -0.14
   echo "Error: the trip lies below the range searched"
   quit 1
 end
-if hi > 0.69
+if hi > 0.44
   echo "Error: the trip lies above the range searched"
   quit 1
 end

@@ -470,8 +470,10 @@ about six CPU minutes on a loaded machine, and the row runs 30 samples at three
 corners in CI. Each of its 17 transients started from an operating point that
 needed dynamic gmin stepping and ran 14 ns at a 10 ps step limit, 6 ns of it
 idle before the integrator was released. The strobes now come 4 ns earlier
-(the bias is settled from the operating point), the search runs 11 halvings
-over -0.3 to 0.7 V at the input (about -37 to 87 mV at the integrator output,
-0.06 mV resolution there), and the step limit is 20 ps. The nominal offset of
-the drawn core moved from -2.799 to -2.816 mV, and one sample took 79 CPU
-seconds. A 1 Tohm node shunt did not remove the gmin stepping and saved 3 %.
+(the bias is settled from the operating point), the search runs 9 halvings
+over -0.15 to 0.45 V at the input (about -19 to 56 mV at the integrator output,
+seven sigmas either side of the nominal trip, 0.15 mV resolution there), and
+the step limit is 20 ps. The nominal offset of the drawn core moved from -2.799
+to -2.792 mV, and a sample took 127 CPU seconds where the old settings took 287
+on the same loaded machine. A 1 Tohm node shunt did not remove the gmin
+stepping and saved 3 %.
