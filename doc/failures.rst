@@ -474,6 +474,7 @@ idle before the integrator was released. The strobes now come 4 ns earlier
 over -0.15 to 0.45 V at the input (about -19 to 56 mV at the integrator output,
 seven sigmas either side of the nominal trip, 0.15 mV resolution there), and
 the step limit is 20 ps. The nominal offset of the drawn core moved from -2.799
-to -2.792 mV, and a sample took 127 CPU seconds where the old settings took 287
-on the same loaded machine. A 1 Tohm node shunt did not remove the gmin
+to -2.792 mV. On the loaded machine a sample took 374 CPU seconds with the old
+settings, 287 with 11 halvings over -0.3 to 0.7 V, and 127 with the settings
+now in the bench (the last two side by side). A 1 Tohm node shunt did not remove the gmin
 stepping and saved 3 %.
