@@ -111,17 +111,9 @@ xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
 
 
 def transient(tstop, vectors, data_file):
-    """A transient with TMAX of 1 ns that writes the named vectors.
-
-    RSHUNT puts 1 Tohm from every node to ground, 1 pA at the rail, far below
-    the 18 nA that the vbn hold already leaks. Without it the operating point of
-    the whole receiver with en low, where the LNA and the line float, failed at
-    slow (gmin and source stepping both, then NaN) once the always-on reference
-    joined lna_bias.
-    """
+    """A transient with TMAX of 1 ns that writes the named vectors (node shunts come with frontend.inc)."""
     saves = " ".join(vectors)
     return f"""
-.option rshunt=1e12
 .save {saves}
 .tran 0.5n {tstop:.4e} 0 1n
 .control

@@ -1,5 +1,11 @@
 * Bench parts around the receiver
 
+* 1 Tohm from every node to ground, 1 pA at the rail, far below the 18 nA that the vbn
+* hold already leaks. With en low at time zero the LNA, the line and the hold nodes float,
+* and once the always-on reference joined lna_bias the operating point failed at slow
+* (prbs) and at ss_bcs (off), gmin and source stepping both, then NaN.
+.option rshunt=1e12
+
 * Source leg: 50 ohm, 1.5 nH bond wire with Q = 10 at 400 MHz, 0.2 pF pad
 .subckt rf_leg emf pin vss
 rsource emf wire 50
