@@ -129,8 +129,8 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - F7
      - In the mismatch run one whole-receiver run stopped with "timestep too small" near a slow decision.
      - serious
-     - Every sample of the mismatch run must finish; the cause is to be mended in the circuit or the deck's settings, never by dropping the sample.
-     - ``make mismatch``: 8 parts, each reported.
+     - The stall came from the first latch, whose decision slowed near its trip point; the redesigned latch decides 1 mV in 2.1 ns or less at every corner. The solver stall met since was the operating point with ``en`` low, at slow (``prbs``) and at ss_bcs (``off``), after the always-on reference joined the bias: gmin and source stepping failed. The bench parts now put 1 Tohm from every node to ground (1 pA at the rail); no tolerance was eased and no sample dropped. In ``make mismatch`` all 8 parts and the nominal part finished (datasheet).
+     - ``make mismatch``: 8 parts, each reported; ``make crossed``.
    * - V1
      - A single current-limited tail shared by both pairs splits its current by the kick difference, so the 20 mV threshold refers to 48 to 216 mV at the integrator.
      - serious
