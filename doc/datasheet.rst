@@ -162,8 +162,8 @@ time.
      - 9.24
      - 38.3
 
-The window of the ``discharge_rate`` row is -14 % to +20 % of tt in the view that CI runs (25.9 to
-36.1 mV/ns on the extracted core); the schematic core holds -12.5 % to +19.2 % of its own tt over
+The window of the ``discharge_rate`` row is -14 % to +20 % of tt in the view that CI runs (25.86 to
+36.08 mV/ns on the extracted core); the schematic core holds -12.5 % to +19.2 % of its own tt over
 all seven corners. The drawn correlator is slower than its schematic by 15 % at tt inside tap 0's template and by
 10 % settled, from the wiring on the integrating nodes. Figures of the schematic core come from
 ``signoff sim ... mixint --schematic`` runs of this revision; those of the extracted core from
