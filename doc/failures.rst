@@ -481,3 +481,18 @@ to -2.792 mV. On the loaded machine a sample took 374 CPU seconds with the old
 settings, 287 with 11 halvings over -0.3 to 0.7 V, and 127 with the settings
 now in the bench (the last two side by side). A 1 Tohm node shunt did not remove the gmin
 stepping and saved 3 %.
+
+One-level spread over mismatch parts
+------------------------------------
+
+In ``make mismatch`` (``prbs`` at tt, 8 parts, extracted core) every part
+decoded all 64 bits, but the one-levels spread from 36.4 to 84.1 mV about a
+nominal 52.7 mV, and four parts fell below the 40 mV stretch bound. Each part's
+single-pulse sweep peaks within 1 mV of its one-level, so the spread is in the
+conversion gain, not in the latch or the alignment. Likely cause, not yet shown
+by a contributor table: the discharge devices run in weak inversion, where a
+VT difference between the pair and its replica in ``lna_bias`` (a third of a
+side, 4 um / 0.3 um), or a current error of the always-on reference, moves the
+discharge current exponentially (about 3 % a millivolt). Not mended; listed in
+``signoff/pending``. The next step is a contributor table of the discharge
+rate over the bias and correlator devices.
