@@ -20,38 +20,55 @@ Circuits, April 2006, Sections IV-A to IV-C.
 
 ## Results
 
-Every figure below comes from the CI run of this revision (`make check` on a clean clone, which ran
-`signoff run signoff/uwb_rx.toml`): transistor-level ngspice runs of the leaf cells' schematics, with
-estimated wire loads, and the controller in Verilator through d_cosim where it takes part. No layout
-exists yet, so nothing is from an extracted netlist, and the real-number model is not built. Each
-figure names its bench. The verdict of that run was `SIGNOFF OPEN`: every row that is not met is on
-[signoff/pending](signoff/pending), with every part that is not built yet.
+Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-21, 1783 s on 8 cores, which ran `signoff run` on `signoff/core.toml` and
+`signoff/uwb_rx.toml`). The correlator `mixint` and the latch `latch` are drawn and extracted
+(capacitance only): every bench that uses them simulated the extracted netlist ("extracted core");
+the LNA, its bias, the delay line, the template generator and the sequencer are schematics with
+estimated wire loads ("schematic"). The controller runs in Verilator through d_cosim where it takes
+part. The real-number model is not built, so no figure comes from it. The verdicts were
+`SIGNOFF PASS` for `core` (DRC, LVS, extraction, the `core_trip` row and both planted core faults)
+and `SIGNOFF OPEN` for `uwb_rx`: the only open rows are the six whose benches are not built yet,
+listed with every other open item in [signoff/pending](signoff/pending).
 
-| row | limit | tt | slow | fast | bench | status |
-|---|---|---|---|---|---|---|
-| `prbs_decode` | 64 of 64 bits | 64 | 64 | 64 | `prbs` | met |
-| `lock_pulses` | 32 pulses or fewer | 18 | 14 | 19 | `link` | met |
-| `lock_tap_error` | 1 tap or less | 0 | 1 | 0 | `link` | met |
-| `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | met |
-| `lna_gain` | 14 dB or more | 19.8 dB | 19.3 dB | 19.7 dB | `lna_ac` | met |
-| `lna_settle` | 1 dB or less | 0.84 dB | 1.83 dB | 1.23 dB | `lna_settle` | missed at slow and fast |
-| `off_current` | 1 % or less, fast | | | 0.033 % | `off` | met |
-| `offset_sigma` | 6 mV or less, 30 seeds | 29.4 mV | | | `offset` | missed; schematic, not the extracted core |
-| `power_1mbps` | 120 uW or less, tt | 40.3 uW | | | `power` | met |
-| `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | met |
-| `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | missed at slow and fast |
-| `sequencing` (own) | 0 early strobes, tt and slow | 0 | 0 | | `sequencing` | met |
-| `latch_threshold` (own) | 17 to 23 mV | 19.5 mV | 18.2 mV | 22.1 mV | `latch` | met |
-| `template_width` (own) | 0.8 to 1.4 ns | 1.00 ns | 1.38 ns | 0.86 ns | `tmplgen` | met |
-| `strobe_order` (own) | 0 strobes | 0 | 0 | 0 | `seq_check` | met |
-| `model_agreement`, `logic_bench`, `logic_reset`, `flow_*` | | | | | | not built yet |
+| row | limit | tt | slow | fast | bench | view | status |
+|---|---|---|---|---|---|---|---|
+| `prbs_decode` | 64 of 64 bits | 64 | 64 | 64 | `prbs` | extracted core | met |
+| `lock_pulses` | 32 pulses or fewer | 19 | 17 | 19 | `link` | extracted core | met |
+| `lock_tap_error` | 1 tap or less | 0 | 1 | 0 | `link` | extracted core | met |
+| `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | extracted core | met |
+| `lna_gain` | 14 dB or more | 19.39 dB | 20.21 dB | 18.61 dB | `lna_ac` | extracted core | met |
+| `lna_settle` | 1 dB or less | 0.21 dB | 0.03 dB | 0.26 dB | `lna_settle` | extracted core | met |
+| `off_current` | 1 % or less, fast | | | 0.33 % | `off` | extracted core | met |
+| `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.72 mV | | | `offset` | extracted core | met |
+| `power_1mbps` | 120 uW or less, tt | 50.06 uW | | | `power` | extracted core | met |
+| `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | schematic | met |
+| `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | schematic | missed at slow and fast |
+| `sequencing` (own) | 0 early strobes, tt and slow | 0 | 0 | | `sequencing` | extracted core | met |
+| `latch_threshold` (own) | 17 to 23 mV | 19.15 mV | 18.95 mV | 19.15 mV | `latch` | extracted | met |
+| `latch_threshold_low` (own) | 17 to 23 mV | 18.46 mV | 18.88 mV | 17.79 mV | `latch` | extracted | met |
+| `template_width` (own) | 0.8 to 1.4 ns | 1.00 ns | 1.38 ns | 0.86 ns | `tmplgen` | schematic, extracted latch as load | met |
+| `strobe_order` (own) | 0 strobes | 0 | 0 | 0 | `seq_check` | schematic, extracted latch as load | met |
+| `discharge_rate` (own) | 25.86 to 36.08 mV/ns | 30.07 | 25.97 | 32.68 | `mixint` | extracted core | met |
+| `discharge_gate_step` (own) | 5 mV or less | 3.58 mV | 1.38 mV | 4.79 mV | `mixint` | extracted core | met |
+| `bias_startup` (own) | 0 failed starts | 0 | 0 | 0 | `startup` | schematic | met |
+| `core_trip` (own, `core`) | 17 to 23 mV | 19.15 mV | 18.95 mV | 19.15 mV | `latch` | extracted | met |
+| `model_agreement`, `logic_bench`, `logic_reset`, `flow_*` | | | | | | | not built yet |
 
-The CPU time of the long runs (review item R1) was 776 s for `link` and 777 s for `prbs` at tt,
-and 829 s and 774 s at slow, one thread each with eight runs sharing the machine, against a budget
-of 12 minutes. The whole CI run took 17.5 minutes on 8 cores. The single-pulse tap sweep peaks at
-tap 8 at every corner (39.0, 22.3 and 47.1 mV at tt, slow and fast), and its largest negative
-output is -24.1, -14.5 and -27.1 mV, so the dominant lobe reads as a one. The one-level at slow is
-only 2 mV above the threshold, which `signoff/pending` lists against its 40 mV budget.
+"Extracted core" means the bench ran the extracted `mixint` and `latch` inside otherwise schematic
+blocks; "extracted" that the bench ran the extracted latch alone; `taps` and `startup` use neither
+cell.
+
+Budgets of the plan, from the same run: the one-level at tap 8 is 52.7, 63.2 and 40.7 mV at tt,
+slow and fast (`prbs`; budget 70 mV at tt, missed, and 40 mV elsewhere), with zero-levels of
+-0.1 mV; the drawn latch kicks 233, 195 and 248 mV (budget 100 mV, missed) and decides 1 mV in
+1.27, 2.10 and 0.94 ns (budget 2 ns, missed at slow); power is 50.06 uW against the plan's 50 uW
+(LNA 31.6, biases 12.2, the rest 6.2 uW). The long runs took 1220 to 1314 CPU seconds each
+(`prbs`, `link`), one thread each with eight runs sharing the machine, against a budget of 12
+minutes. The single-pulse tap sweep peaks at tap 8 at tt and slow (53.4 and 63.8 mV) and at tap 7
+at fast (41.4 mV, 41.3 at tap 8), and its largest negative output is -31.9, -40.7 and -23.6 mV,
+so the dominant lobe reads as a one. The crossed corners and the mismatch run of the receiver, both
+outside CI, are in the [datasheet](doc/datasheet.rst).
 
 ## Getting started
 
