@@ -42,7 +42,7 @@ def lna_gain(root, out):
         data = read_wrdata(find(root, "lna_ac", corner, "lna_gain.txt"), ["frequency", "gain"])
         axes.plot(data["frequency"] / 1e6, data["gain"], label=corner)
     axes.axhline(14, color="grey", linestyle="--", linewidth=1, label="limit")
-    finish(figure, axes, "frequency (MHz)", "differential gain (dB)", "LNA loaded by mixint, schematic", out / "lna_gain.png")
+    finish(figure, axes, "frequency (MHz)", "differential gain (dB)", "LNA loaded by the extracted mixint and latch", out / "lna_gain.png")
 
 
 def tap_sweep(root, out):
@@ -52,7 +52,7 @@ def tap_sweep(root, out):
         data = np.loadtxt(find(root, "prbs", corner, "sweep.csv"), delimiter=",", skiprows=1, ndmin=2)
         axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
     axes.axhline(20, color="grey", linestyle="--", linewidth=1, label="threshold")
-    finish(figure, axes, "tap", "outp - outn at decision (mV)", "Single-pulse tap sweep, schematic", out / "tap_sweep.png")
+    finish(figure, axes, "tap", "outp - outn at decision (mV)", "Single-pulse tap sweep, extracted core", out / "tap_sweep.png")
 
 
 def main():
