@@ -47,7 +47,9 @@ cvalid valid 0 5f
 .ic v(vbn)=0 v(vbmix)=0 v(xlna.gp)=0 v(xlna.gn)=0 v(xmix.gp)=0 v(xmix.gn)=0
 
 .save v(outp) v(outn) v(xlna.gp) v(xlna.gn) v(xmix.gp) v(xmix.gn) v(vbn)
-.tran 20p 2260n 0 20p
+* 50 ps is 50 points a cycle of the 400 MHz tone; against 20 ps it moved the gain error at tt by
+* 0.009 dB and took less than half the time, most of it spent in the two 1 us off times
+.tran 50p 2260n 0 50p
 
 .control
 run

@@ -496,3 +496,15 @@ side, 4 um / 0.3 um), or a current error of the always-on reference, moves the
 discharge current exponentially (about 3 % a millivolt). Not mended; listed in
 ``signoff/pending``. The next step is a contributor table of the discharge
 rate over the bias and correlator devices.
+
+Continuous integration at the edge of its half hour
+---------------------------------------------------
+
+The CI run of the drawn core took 1783 s against 30 minutes. The sum of the
+bench runs was 12,938 s on 8 cores: ``prbs`` and ``link`` 7,600 s (about 21
+minutes each), ``lna_settle`` 1,800 s, ``offset`` 1,340 s. ``lna_settle`` ran
+2.26 us at a 20 ps step limit, two microseconds of it in off times; at 50 ps
+(50 points a cycle of its 400 MHz tone) the gain error moved from 0.208 to
+0.199 dB at tt and from 0.257 to 0.251 dB at fast, and the run took less than
+half the time. A 2 ns step limit in the whole-receiver decks saved only 5 %,
+and the KLU solver 12 %, so neither was taken.
