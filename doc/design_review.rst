@@ -109,7 +109,7 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - F3
      - ``lna_settle`` is 1.83 dB at slow and 1.23 dB at fast, and the discharge gates step 25 mV at slow at the enable edge.
      - serious
-     - The cascode bias and the input-gate network were sized at the worst passives and -20 C, and the bias hold steers its mirror between a dump and ``vbn`` (see V4). ``lna_settle``: 0.21, 0.03 and 0.26 dB at tt, slow and fast, settled within 0.6, 0.9 and 0 ns of the 5 ns point; the discharge gates step 1.0, 5.0 and 0.9 mV there.
+     - The cascode bias and the input-gate network were sized at the worst passives and -20 C, and the bias hold steers its mirror between a dump and ``vbn`` (see V4). ``lna_settle``: 0.20, 0.08 and 0.25 dB at tt, slow and fast, settled within 0.6, 0.9 and 0 ns of the 5 ns point; the discharge gates step 1.0, 4.9 and 0.9 mV there.
      - ``lna_settle`` row at every corner; ``discharge_gate_step`` row (``mixint``); ``make crossed``.
    * - F4
      - ``lna_ac`` and ``lna_settle`` loaded the integrator with a 5 fF stand-in, while the latch adds more.
@@ -149,5 +149,5 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - V4
      - The LNA's input-gate recovery sized at nominal passives leaves 6.0 to 7.5 mV on the gates 5 ns after the edge at slow.
      - moderate
-     - The gate network is sized at worst passives and -20 C: 1.16 kohm gate resistors and a cascode gate fed through 3.9 kohm; the input gates step 0.7, 0.05 and 0.9 mV 5 ns after the edge at tt, slow and fast (``lna_settle``).
+     - The gate network is sized at worst passives and -20 C: 1.16 kohm gate resistors and a cascode gate fed through 3.9 kohm; the input gates step 0.7, 0.1 and 0.9 mV 5 ns after the edge at tt, slow and fast (``lna_settle``).
      - ``lna_settle`` at every corner and ``make crossed``.

@@ -507,4 +507,5 @@ minutes each), ``lna_settle`` 1,800 s, ``offset`` 1,340 s. ``lna_settle`` ran
 (50 points a cycle of its 400 MHz tone) the gain error moved from 0.208 to
 0.199 dB at tt and from 0.257 to 0.251 dB at fast, and the run took less than
 half the time. A 2 ns step limit in the whole-receiver decks saved only 5 %,
-and the KLU solver 12 %, so neither was taken.
+and the KLU solver 12 %, so neither was taken. The next CI run took 1549 s,
+with 0.199, 0.075 and 0.251 dB at tt, slow and fast.

@@ -21,7 +21,7 @@ Circuits, April 2006, Sections IV-A to IV-C.
 ## Results
 
 Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-21, 1783 s on 8 cores, which ran `signoff run` on `signoff/core.toml` and
+HOME, 2026-12-21, of commit beca0d8: 1549 s on 8 cores, which ran `signoff run` on `signoff/core.toml` and
 `signoff/uwb_rx.toml`). The correlator `mixint` and the latch `latch` are drawn and extracted
 (capacitance only): every bench that uses them simulated the extracted netlist ("extracted core");
 the LNA, its bias, the delay line, the template generator and the sequencer are schematics with
@@ -38,7 +38,7 @@ listed with every other open item in [signoff/pending](signoff/pending).
 | `lock_tap_error` | 1 tap or less | 0 | 1 | 0 | `link` | extracted core | met |
 | `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | extracted core | met |
 | `lna_gain` | 14 dB or more | 19.39 dB | 20.21 dB | 18.61 dB | `lna_ac` | extracted core | met |
-| `lna_settle` | 1 dB or less | 0.21 dB | 0.03 dB | 0.26 dB | `lna_settle` | extracted core | met |
+| `lna_settle` | 1 dB or less | 0.20 dB | 0.08 dB | 0.25 dB | `lna_settle` | extracted core | met |
 | `off_current` | 1 % or less, fast | | | 0.33 % | `off` | extracted core | met |
 | `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.72 mV | | | `offset` | extracted core | met |
 | `power_1mbps` | 120 uW or less, tt | 50.06 uW | | | `power` | extracted core | met |
@@ -63,7 +63,7 @@ Budgets of the plan, from the same run: the one-level at tap 8 is 52.7, 63.2 and
 slow and fast (`prbs`; budget 70 mV at tt, missed, and 40 mV elsewhere), with zero-levels of
 -0.1 mV; the drawn latch kicks 233, 195 and 248 mV (budget 100 mV, missed) and decides 1 mV in
 1.27, 2.10 and 0.94 ns (budget 2 ns, missed at slow); power is 50.06 uW against the plan's 50 uW
-(LNA 31.6, biases 12.2, the rest 6.2 uW). The long runs took 1220 to 1314 CPU seconds each
+(LNA 31.6, biases 12.2, the rest 6.2 uW). The long runs took 1032 to 1217 CPU seconds each
 (`prbs`, `link`), one thread each with eight runs sharing the machine, against a budget of 12
 minutes. The single-pulse tap sweep peaks at tap 8 at tt and slow (53.4 and 63.8 mV) and at tap 7
 at fast (41.4 mV, 41.3 at tap 8), and its largest negative output is -31.9, -40.7 and -23.6 mV,
