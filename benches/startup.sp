@@ -53,11 +53,11 @@ foreach case 1 2 3
     quit 1
   end
   let low = const.settled - 0.005
-  let t_start = 0
+  let t_start = -1
   meas tran t_start when v(vbmix)=$&low rise=1
   let start_us = t_start*1e6
   let miss = abs(vb_end - const.settled)
-  if miss > 0.005 | core_end < 0.05
+  if miss > 0.005 | core_end < 0.05 | t_start < 0
     echo "case $label did not start"
     setplot const
     let failed = failed + 1

@@ -459,7 +459,7 @@ stopped at slow with "Transient op failed, timestep too small" and every node
 NaN; gmin stepping and source stepping both failed, and ``reltol=1e-4`` made
 it fail sooner. With ``en`` low at time zero the LNA, the line and the hold
 nodes float. A 1 Tohm shunt from every node to ground (``.option rshunt``,
-1 pA at the rail against the 18 nA that the ``vbn`` hold leaks) lets the
+1 pA at the rail, 0.5 mV a millisecond on the 2 pF ``vbn`` hold) lets the
 operating point converge. The ``off`` bench met the same failure at ss_bcs in
 the crossed run, so the shunt now sits in ``benches/parts/frontend.inc``, which
 every deck with the bias includes; with it ``off`` at ss_bcs converged after

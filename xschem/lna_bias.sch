@@ -484,3 +484,8 @@ C {sg13g2_pr/cap_cpara.sym} 1560 5700 0 0 {name=C93 model=cparasitic C=2f spicep
 C {lab_pin.sym} 1560 5670 0 0 {name=l489 lab=holdd}
 C {lab_pin.sym} 1560 5730 0 0 {name=l490 lab=vss}
 T {wire estimate, 2 fF} 1500 5750 0 0 0.2 0.2 {}
+T {R11: same as R10, so M41 sees the same source drop} 660 3950 0 0 0.2 0.2 {}
+T {R12: same as R10, for M42} 1080 3950 0 0 0.2 0.2 {}
+T {M41: copy of M40 into the unit diode M43} 1920 3950 0 0 0.2 0.2 {}
+T {M42: copy of M40 into M47, which sets the gate of M46} 2340 3950 0 0 0.2 0.2 {}
+T {M56: 4 um / 2 um like M55, half the holdt inverter; M33 only has to open after M31, so it may be slower} 1080 5750 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 * Bench parts around the receiver
 
-* 1 Tohm from every node to ground, 1 pA at the rail, far below the 18 nA that the vbn
-* hold already leaks. With en low at time zero the LNA, the line and the hold nodes float,
+* 1 Tohm from every node to ground, 1 pA at the rail: 0.5 mV in a millisecond on the 2 pF
+* vbn hold, against its 1 us off time. With en low at time zero the LNA, the line and the hold nodes float,
 * and once the always-on reference joined lna_bias the operating point failed at slow
 * (prbs) and at ss_bcs (off), gmin and source stepping both, then NaN.
 .option rshunt=1e12
