@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout layout-plots test signoff check link plots clean crossed mismatch contrib
+.PHONY: all setup netlists cosim layout flow layout-plots test signoff check link plots clean crossed mismatch contrib
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -60,12 +60,18 @@ build/cosim/acq_cosim.so: rtl/acq.sv rtl/acq_cosim.sv
 	@test -s build/cosim/.so || { echo "vlnggen built no library"; cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# Controller through the stock OpenROAD flow, then OpenSTA at each kit corner
+flow: build/flow/run_time.txt
+
+build/flow/run_time.txt: rtl/acq.sv $(wildcard flow/*)
+	flow/run.sh
+
 # Tests of the measurements and the controller
 test:
 	python3 -m pytest -q tests
 
 # Sign off every configuration, then show what is still open
-signoff: netlists cosim layout
+signoff: netlists cosim layout flow
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -75,7 +81,7 @@ signoff: netlists cosim layout
 
 # Everything CI runs
 check: setup
-	$(MAKE) -j4 netlists cosim layout
+	$(MAKE) -j4 netlists cosim layout flow
 	$(MAKE) test
 	$(MAKE) signoff
 
