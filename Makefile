@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout flow layout-plots test signoff check link plots clean crossed mismatch contrib
+.PHONY: all setup netlists cosim layout flow layout-plots test signoff check link plots clean crossed mismatch contrib model-params
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -106,6 +106,11 @@ mismatch: netlists cosim
 	set -o pipefail; signoff sim mismatch/uwb_rx_mismatch.toml prbs --corner tt --samples 8 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out build/mismatch/table.rst \
 	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)" --into doc/datasheet.rst --marker mismatch
+
+# Model parameters at tt for the controller bench and the long records, from the model bench's block runs
+model-params: netlists layout
+	signoff sim signoff/uwb_rx.toml model --corner tt --out build/model_tt
+	cp build/model_tt/spec/model/tt/parameters.txt model/params_tt.txt
 
 # Offset contributors of the latch schematic at tt
 contrib: netlists
