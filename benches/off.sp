@@ -21,14 +21,10 @@ vemfp emfp 0 0
 vemfn emfn 0 0
 xlegp emfp rfp 0 rf_leg
 xlegn emfn rfn 0 rf_leg
-vsel0 sel0_in 0 0
-vsel1 sel1_in 0 0
-vsel2 sel2_in 0 0
-vsel3 sel3_in 0 {vdd}
-xbuf0 sel0 sel0_in vdd 0 sg13g2_buf_1
-xbuf1 sel1 sel1_in vdd 0 sg13g2_buf_1
-xbuf2 sel2 sel2_in vdd 0 sg13g2_buf_1
-xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 {vdd}
 xdut rfp rfn en clk thp thn sel0 sel1 sel2 sel3 q valid vdd_lna vdd_bias vdd_mix vdd_dyn 0 uwb_rx_core
 
 .save i(vlna) i(vbias) i(vmix) i(vdyn)

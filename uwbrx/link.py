@@ -19,7 +19,7 @@ def main():
     # Run the link with the controller in the loop
     vectors = ["v(clk)", "v(q)", "v(locked)", "v(sel0)", "v(sel1)", "v(sel2)", "v(sel3)"]
     body = receiver.frame(stimulus.differential_sources(bits, tbit, aligned["delay"]), tbit, len(bits))
-    body += receiver.controller(tbit) + receiver.transient(len(bits) * tbit, vectors, "link.txt")
+    body += receiver.controller(setting, tbit) + receiver.transient(len(bits) * tbit, vectors, "link.txt")
     _, seconds = spice.run(setting, "link", spice.deck(setting, "link", body))
 
     # Sample each bit and score it

@@ -351,11 +351,15 @@ xbias en vbn vbmix vdd 0 lna_bias
 xlna rfp rfn lnap lnan vbn en vdd 0 lna
 xmix lnap lnan tmpl rstb intp intn vbmix vdd 0 mixint
 xlatch intp intn thp thn lclk q qb valid vdd 0 latch
-xline clk sel0 sel1 sel2 sel3 en tapout vdd 0 dline
+xselbuf0 line_sel0 sel0 vdd 0 sg13g2_buf_1
+xselbuf1 line_sel1 sel1 vdd 0 sg13g2_buf_1
+xselbuf2 line_sel2 sel2 vdd 0 sg13g2_buf_1
+xselbuf3 line_sel3 sel3 vdd 0 sg13g2_buf_1
+xline clk line_sel0 line_sel1 line_sel2 line_sel3 en tapout vdd 0 dline
 xtmpl tapout tmpl done vdd 0 tmplgen
 xseq clk done rstb lclk vdd 0 seq
 """
-    body += receiver.stepped_select(TIMING_TAPS, tbit) + receiver.transient(bits * tbit, vectors, "timing.txt")
+    body += receiver.stepped_select(TIMING_TAPS, tbit, receiver.clock_to_output(setting)) + receiver.transient(bits * tbit, vectors, "timing.txt")
     _, seconds = spice.run(setting, "timing", spice.deck(setting, "template timing", body))
     data = read_wrdata(setting.folder / "timing.txt", ["time"] + vectors)
     half = setting.vdd / 2
@@ -506,7 +510,7 @@ def transistor_levels(setting, taps, pulses, delay):
     """Integrator difference at each strobe of a receiver run with stepped taps."""
     tbit = receiver.BIT_PERIOD
     bits = [0] * WARM_UP + list(pulses)
-    select = receiver.stepped_select([taps[0]] * WARM_UP + list(taps), tbit)
+    select = receiver.stepped_select([taps[0]] * WARM_UP + list(taps), tbit, receiver.clock_to_output(setting))
     vectors = ["v(clk)", receiver.LCLK, receiver.INTP, receiver.INTN]
     body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), tbit, len(bits))
     body += select + receiver.transient(len(bits) * tbit, vectors, "compare.txt")
@@ -549,6 +553,9 @@ def main():
     seconds += spent
     error = agreement(model[:, 0], transistor)
 
+    np.savetxt(setting.folder / "compare.csv",
+               np.column_stack([COMPARE_TAPS, COMPARE_PULSES, transistor * 1e3, model[:, 0] * 1e3]),
+               delimiter=",", header="tap,pulse,transistor_mv,model_mv", comments="", fmt=["%d", "%d", "%.3f", "%.3f"])
     print("tap  pulse  transistor_mV  model_mV")
     for (tap, pulse, _, _), level, row in zip(bits, transistor, model):
         print(f"{tap:3d}  {pulse:5d}  {level * 1e3:13.2f}  {row[0] * 1e3:8.2f}")

@@ -1,6 +1,7 @@
 # Datasheet plots from signoff run folders
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -46,13 +47,41 @@ def lna_gain(root, out):
 
 
 def tap_sweep(root, out):
-    """Integrator output at the decision against tap, one pulse a tap."""
+    """Integrator output at the decision against tap, transistors and model, one pulse a tap."""
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
-        data = np.loadtxt(find(root, "prbs", corner, "sweep.csv"), delimiter=",", skiprows=1, ndmin=2)
-        axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
-    axes.axhline(20, color="grey", linestyle="--", linewidth=1, label="threshold")
-    finish(figure, axes, "tap", "outp - outn at decision (mV)", "Single-pulse tap sweep, extracted core", out / "tap_sweep.png")
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        data = np.loadtxt(find(root, "model", corner, "compare.csv"), delimiter=",", skiprows=1, ndmin=2)
+        pulses = data[:, 1] == 1
+        order = np.argsort(data[pulses, 0])
+        taps = data[pulses, 0][order]
+        axes.plot(taps, data[pulses, 2][order], color=colour, marker="o", markersize=3, label=f"{corner} extracted core")
+        axes.plot(taps, data[pulses, 3][order], color=colour, linestyle="--", label=f"{corner} model")
+    axes.axhline(20, color="grey", linestyle=":", linewidth=1, label="threshold")
+    finish(figure, axes, "tap", "outp - outn at decision (mV)", "Tap sweep about the aligned tap", out / "tap_sweep.png")
+
+
+def offset_samples(root):
+    """Offsets of every mismatch sample of the offset bench at tt, from each run's log."""
+    logs = sorted(Path(root).glob("**/offset/tt_sample_*/run.log"))
+    if not logs:
+        raise FileNotFoundError(f"no offset samples below {root}")
+    values = []
+    for log in logs:
+        found = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M)
+        if len(found) != 1:
+            raise ValueError(f"{log}: {len(found)} offset_mv lines, not one")
+        values.append(float(found[0]))
+    return np.array(values)
+
+
+def offset_histogram(root, out):
+    """Offset referred to the integrator output over the mismatch samples at tt."""
+    values = offset_samples(root)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.hist(values, bins=np.arange(-16, 16.1, 2), color="C0", label=f"{len(values)} samples, sigma {values.std(ddof=1):.2f} mV")
+    axes.axvline(values.mean(), color="grey", linestyle="--", linewidth=1, label=f"mean {values.mean():.2f} mV")
+    finish(figure, axes, "offset at the integrator output (mV)", "samples", "Integrator and latch offset, extracted core, tt",
+           out / "offset_histogram.png")
 
 
 def main():
@@ -64,7 +93,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     # Draw each plot from the newest runs
-    for draw in (lna_gain, tap_sweep):
+    for draw in (lna_gain, tap_sweep, offset_histogram):
         print(f"drawing {draw.__name__}", flush=True)
         draw(options.root, out)
     return 0

@@ -1,4 +1,4 @@
-# PRBS bench: fixed tap, 64 bits, and a single-pulse tap sweep
+# PRBS bench: fixed tap, 64 bits
 
 import sys
 
@@ -9,7 +9,6 @@ from .waves import read_wrdata
 
 PRBS_BITS = 64
 WARM_UP = 2
-TAPS = 16
 
 
 def decision_run(setting, name, bits, select, delay):
@@ -31,16 +30,6 @@ def main():
     aligned = receiver.bench_delay(setting)
     seconds = aligned["seconds"]
 
-    # Sweep a single pulse over the taps, one tap a bit
-    sweep_taps = [0] * WARM_UP + list(range(TAPS))
-    _, sweep, spent = decision_run(setting, "sweep", [0] * WARM_UP + [1] * TAPS,
-                                   receiver.stepped_select(sweep_taps, receiver.BIT_PERIOD), aligned["delay"])
-    seconds += spent
-    sweep = sweep[WARM_UP:]
-    np.savetxt(setting.folder / "sweep.csv", np.column_stack([np.arange(TAPS), sweep * 1e3]), delimiter=",",
-               header="tap,output_mv", comments="", fmt=["%d", "%.3f"])
-    print("sweep mV by tap " + " ".join(f"{level * 1e3:.1f}" for level in sweep), flush=True)
-
     # Decode the PRBS at the aligned tap
     data_bits = stimulus.prbs7(PRBS_BITS, stimulus.PRBS_SEED)
     decided, levels, spent = decision_run(setting, "prbs", [0] * WARM_UP + data_bits,
@@ -56,9 +45,6 @@ def main():
     print(f"one_level_mv = {ones.min() * 1e3:.2f}")
     print(f"one_level_mean_mv = {ones.mean() * 1e3:.2f}")
     print(f"zero_level_mv = {zeros.max() * 1e3:.2f}")
-    print(f"sweep_aligned_mv = {sweep.max() * 1e3:.2f}")
-    print(f"sweep_peak_tap = {int(np.argmax(sweep))}")
-    print(f"sweep_negative_mv = {sweep.min() * 1e3:.2f}")
     print(f"template_width_ns = {aligned['width'] * 1e9:.3f}")
     print(f"cpu_s = {seconds:.1f}")
     return 0

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import spice, stimulus
+from . import flow, spice, stimulus
 from .waves import crossings, read_wrdata
 
 BIT_PERIOD = 100e-9
@@ -15,6 +15,10 @@ POWER_UP = 94e-9
 
 # Lobe of lnap - lnan that must read as a one, by the sign chain of the top cell
 ONE_LOBE = 1
+
+# Clock-to-output of the routed controller, by the process of a corner
+FLOW_TIMING = spice.ROOT / "build/flow/clock_to_output.txt"
+PROCESS_TIMING = {"ss": "slow", "tt": "tt", "ff": "fast"}
 
 # Nodes inside the receiver
 TMPL = "v(xdut.xcore.tmpl)"
@@ -66,17 +70,16 @@ xlegn emfn rfn 0 rf_leg
 
 
 def fixed_select(tap):
-    """Select lines held at one tap, through kit buffers."""
+    """Select inputs held at one tap."""
     lines = []
     for bit in range(4):
         level = "{vdd}" if (tap >> bit) & 1 else "0"
-        lines.append(f"vsel{bit} sel{bit}_in 0 {level}")
-        lines.append(f"xbuf{bit} sel{bit} sel{bit}_in vdd 0 sg13g2_buf_1")
+        lines.append(f"vsel{bit} sel{bit} 0 {level}")
     return "\n".join(lines) + "\n"
 
 
-def stepped_select(taps, tbit, hold=2e-9):
-    """Select lines that take taps[i] in bit i, changing 2 ns after clk falls, through kit buffers."""
+def stepped_select(taps, tbit, hold):
+    """Select inputs that take taps[i] in bit i, changing hold after clk falls, with 100 ps edges."""
     lines = []
     for bit in range(4):
         points = [(0.0, (taps[0] >> bit) & 1)]
@@ -85,28 +88,38 @@ def stepped_select(taps, tbit, hold=2e-9):
             points.append((change, points[-1][1]))
             points.append((change + 100e-12, (taps[index] >> bit) & 1))
         pairs = " ".join(f"{t:.4e} {{{level}*vdd}}" for t, level in points)
-        lines.append(f"vsel{bit} sel{bit}_in 0 pwl({pairs})")
-        lines.append(f"xbuf{bit} sel{bit} sel{bit}_in vdd 0 sg13g2_buf_1")
+        lines.append(f"vsel{bit} sel{bit} 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
 
 
-def controller(tbit, reset_bits=RESET_BITS):
-    """Acquisition controller in d_cosim, sampling at the fall of clk, driving sel through kit buffers."""
+def clock_to_output(setting, path=FLOW_TIMING):
+    """The controller's clock-to-output at a corner's process, from the flow's timing of the routed design."""
+    key = PROCESS_TIMING.get(setting.process)
+    if key is None:
+        raise spice.SimulationError(f"no flow timing stands for process {setting.process!r}")
+    try:
+        values = flow.named_values(flow.read_text(path), [key], str(path))
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"clock to output: {error}") from None
+    if values[key] <= 0:
+        raise spice.SimulationError(f"{path}: clock to output at {key} is {values[key]}")
+    return values[key] * 1e-9
+
+
+def controller(setting, tbit, reset_bits=RESET_BITS):
+    """Acquisition controller in d_cosim, sampling at the fall of clk, its tap register changing at the flow's
+    clock-to-output for the corner."""
     release = reset_bits * tbit
+    delay = clock_to_output(setting)
     return f"""
 vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})
 xclkinv clkb clk vdd 0 sg13g2_inv_1
 aadc [q rst_n clkb] [d_rx d_rst d_clk] acq_in
 .model acq_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 aacq [d_rx d_rst d_clk] [d_locked d_tap3 d_tap2 d_tap1 d_tap0] null acq_model
-* The tap register changes 2 ns after the sampling edge, while the line is idle
-.model acq_model d_cosim simulation="{spice.COSIM}" delay=2n
-adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3_in sel2_in sel1_in sel0_in] acq_out
+.model acq_model d_cosim simulation="{spice.COSIM}" delay={delay:.4e}
+adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3 sel2 sel1 sel0] acq_out
 .model acq_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
-xbuf0 sel0 sel0_in vdd 0 sg13g2_buf_1
-xbuf1 sel1 sel1_in vdd 0 sg13g2_buf_1
-xbuf2 sel2 sel2_in vdd 0 sg13g2_buf_1
-xbuf3 sel3 sel3_in vdd 0 sg13g2_buf_1
 """
 
 

@@ -15,7 +15,9 @@ def main():
     # Run three bits at each tap with no signal
     vectors = ["v(clk)", receiver.TMPL, receiver.LCLK]
     body = receiver.frame(stimulus.differential_sources([0] * len(TAPS), tbit, 10e-9), tbit, len(TAPS))
-    body += receiver.stepped_select(TAPS, tbit)
+    hold = receiver.clock_to_output(setting)
+    print(f"sel changes {hold * 1e9:.3f} ns after the fall of clk, the controller's clock-to-output", flush=True)
+    body += receiver.stepped_select(TAPS, tbit, hold)
     body += receiver.transient(len(TAPS) * tbit, vectors, "sequencing.txt")
     _, seconds = spice.run(setting, "sequencing", spice.deck(setting, "sequencing", body))
     data = read_wrdata(setting.folder / "sequencing.txt", ["time"] + vectors)

@@ -31,6 +31,7 @@ class Setting:
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.corner = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", "")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
