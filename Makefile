@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout flow layout-plots test signoff check link plots clean crossed mismatch contrib model-params
+.PHONY: all setup netlists cosim layout flow layout-plots test signoff check link plots clean crossed mismatch contrib model-params ber ranging
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -115,3 +115,10 @@ model-params: netlists layout
 # Offset contributors of the latch schematic at tt
 contrib: netlists
 	signoff sim mismatch/uwb_rx_mismatch.toml latch_contrib --schematic --corner tt --out build/contrib
+
+# Long records on the model at tt, outside CI: bit errors against amplitude, and ranging over a scaled tap delay
+ber: setup
+	python3 -m uwbrx.records ber
+
+ranging: setup
+	python3 -m uwbrx.records ranging
