@@ -509,3 +509,97 @@ minutes each), ``lna_settle`` 1,800 s, ``offset`` 1,340 s. ``lna_settle`` ran
 half the time. A 2 ns step limit in the whole-receiver decks saved only 5 %,
 and the KLU solver 12 %, so neither was taken. The next CI run took 1549 s,
 with 0.199, 0.075 and 0.251 dB at tt, slow and fast.
+
+Model integrator on an exponential law
+--------------------------------------
+
+The first model let each discharge side follow e^(v/V_e), with V_e from gate
+shifts of -20 and +20 mV, and read 22.4 % off the transistors at tt
+(``model`` bench). A sweep of the gate shift from -80 to +100 mV showed the
+law 9 % high at +40 mV and 26 % high at +60 mV, where the gates swing with a
+30 mVpp pulse, because the devices leave weak inversion. An EKV-form law,
+R_s ln^2(1 + e^((v - v_k)/(2 V_e))), fits six shifts within 2.4 % at every
+corner, and the error fell to 13.6 %.
+
+Discharge law from an unsettled bias
+------------------------------------
+
+The discharge block first raised ``en`` 1 ns into its run, and its rate at
+``vbmix`` came out 25.0 mV/ns at tt, where the receiver's template showed
+30.7 mV/ns and a bias held on 34.8 mV/ns. The block now holds ``en`` high,
+drives the correlator inputs from a fixed level, and takes the law from six
+copies in one run (one run instead of six). The receiver's own template then
+sets only the gate offset at which the law gives its mid-template rate
+(-5.2 mV at tt): the template edge pulls the discharge gates down through
+the devices' capacitance.
+
+Integration window from the common mode
+---------------------------------------
+
+A window taken from the common-mode discharge (its centroid and its drop over
+the mid-template rate) came out 1.16 ns wide against a 0.96 ns template at
+tt, and the model read 17 % off, high at the late taps. The common-mode rate
+spikes to 50 to 60 mV/ns at both template edges, from charge sharing with the
+switched sources and from injection, which carry no signal. The window is now
+taken from the output of a +30 mV side against a -30 mV side in the discharge
+block, where the edge charge cancels: it starts 38 to 61 ps after the
+template's rise and ends 76 to 79 ps after its fall. The errors became 6.9,
+8.5 and 11.6 % at tt, slow and fast.
+
+Model noise sequence reseeded on every sample
+---------------------------------------------
+
+The model's Gaussian samples called ``$urandom(seed)`` with the seed counted
+up by one each call, so records whose seeds lay closer than their number of
+calls shared the same noise, shifted, and in Verilator a seed passing zero
+came from the clock. The model now keeps one xorshift64 state, seeded once
+from ``+seed=``, the same in Icarus and Verilator.
+
+Model trip point at 1.08 V
+--------------------------
+
+At slow the latch's two trip points are both taken at 1.03 V (``vdd`` less
+50 mV is 1.03 V), and the model's line between them divided zero by zero, so
+``q`` never rose. The model takes their mean when the two levels coincide,
+and a test covers it.
+
+Model high near the aligned tap
+-------------------------------
+
+The model reads 3 to 10 % above the transistors around the aligned tap at
+every corner. A single-pulse run at fast, kept out of the project, showed the
+model's LNA and coupling within 2 % of the transistors' gate waveforms, so the
+excess is in the integrator. Waveforms: with signal, the discharge gates also
+fall in common mode, by the LNA's even-order output (3 to 4 mV at the peak)
+and by the template's edge coupling through the discharge devices (10 to
+15 mV at fast), and a common-mode fall lowers the conversion of a
+weak-inversion pair. The model's gate offset takes the edge's average part
+from a run without signal and leaves the signal-dependent part out. Not
+mended: the worst error is 11.6 % at fast against the 15 % row.
+
+Bit-error records too slow in Icarus
+------------------------------------
+
+With noise on, the model took about 94 ms a bit in Icarus, 16 minutes a
+10,000-bit record. ``make ber`` builds the same model and stimulus bench with
+Verilator (0.9 ms a bit) and first checks it against Icarus: equal outputs
+with noise off, and the zero-bit noise within 20 % with noise on.
+
+Flow pins beside the power ring
+-------------------------------
+
+The first routed ``acq`` kept a Metal3 spacing violation between the ``clk``
+pin and a VDD via stack for about 20 router iterations, and routing took
+172 s. Every Metal1 rail ends in a via stack to the ring on the left and
+right edges, so the pins now sit on the top and bottom edges only; routing
+then took 67 s with no violation. Denser placement and cell padding did not
+help.
+
+Flow timing against a 50 % clock
+--------------------------------
+
+The flow's global-route step redefines ``clk`` while it reads the clock
+period and drops the SDC's {0 56} waveform, so every later step timed a
+50 % duty clock and its setup slack read 6 ns too high. A hook after global
+routing reads the SDC again; the flow's last setup slack then equals the
+OpenSTA step's.

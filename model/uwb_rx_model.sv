@@ -31,7 +31,7 @@ module uwb_rx_model (
   // Noise estimate: input-referred LNA density and the integrator's own sigma
   real lna_noise_density, integrator_noise;
   int  noise_on;
-  int  seed;
+  longint unsigned state;
 
   real shape [POINTS];
 
@@ -56,6 +56,7 @@ module uwb_rx_model (
   // Load parameters and the pulse shape
   initial begin
     string file;
+    int    seed;
     if (!$value$plusargs("params=%s", file)) $fatal(1, "model: no +params= file");
     lna_gain        = parameter_value(file, "lna_gain");
     lna_sign        = parameter_value(file, "lna_sign");
@@ -84,6 +85,7 @@ module uwb_rx_model (
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
     if (!$value$plusargs("noise=%d", noise_on)) noise_on = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    state = 64'h9E3779B97F4A7C15 ^ longint'(unsigned'(seed));
     for (int index = 0; index < POINTS; index++) begin
       real x;
       x = (index * POINT - HALF_SPAN) / SIGMA;
@@ -103,13 +105,19 @@ module uwb_rx_model (
     return shape[index] + (position - index) * (shape[index + 1] - shape[index]);
   endfunction
 
-  // Gaussian sample from the model's own seeded sequence
+  // Uniform sample in (0, 1) from a xorshift64 sequence, the same in every simulator
+  function automatic real uniform();
+    state = state ^ (state << 13);
+    state = state ^ (state >> 7);
+    state = state ^ (state << 17);
+    return ((state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  // Gaussian sample by the Box-Muller rule
   function automatic real normal();
     real u1, u2;
-    u1 = ($urandom(seed) + 1.0) / 4294967297.0;
-    seed = seed + 1;
-    u2 = $urandom(seed) / 4294967296.0;
-    seed = seed + 1;
+    u1 = uniform();
+    u2 = uniform();
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
@@ -138,8 +146,10 @@ module uwb_rx_model (
     return t_fix + tap * tau;
   endfunction
 
-  // Latch trip point, linear in the integrator common mode
+  // Latch trip point, linear in the integrator common mode. At 1.08 V both trip points are taken at
+  // 1.03 V, so the line has no slope there.
   function automatic real trip(input real common_mode);
+    if (cm_high - cm_low < 1.0e-3) return 0.5 * (trip_high + trip_low);
     return trip_low + (trip_high - trip_low) * (common_mode - cm_low) / (cm_high - cm_low);
   endfunction
 

@@ -179,3 +179,13 @@ def test_model_refuses_a_garbled_stimulus(tmp_path):
     done = model.subprocess.run(["vvp", "-n", str(binary), f"+params={PARAMETERS}",
                                  f"+stimulus={tmp_path / 'garbled_stimulus.txt'}"], capture_output=True, text=True)
     assert "FATAL" in (done.stdout + done.stderr).upper() or done.returncode != 0
+
+
+def test_model_decides_when_both_trip_levels_coincide(tmp_path):
+    centre = model.aligned_centre(tmp_path, PARAMETERS)
+    text = "\n".join("cm_high_v = 1.030000e+00" if line.startswith("cm_high_v") else line
+                     for line in PARAMETERS.read_text().splitlines()) + "\n"
+    low_supply = tmp_path / "low_supply.txt"
+    low_supply.write_text(text)
+    rows = levels(tmp_path, [(8, 1, 0.03, centre), (8, 0, 0.03, centre)], low_supply, "low_supply")
+    assert list(rows[:, 2]) == [1, 0]
