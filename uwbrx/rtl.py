@@ -1,0 +1,117 @@
+# Controller bench around the model
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLLER = ROOT / "rtl" / "acq.sv"
+MODEL = ROOT / "model" / "uwb_rx_model.sv"
+BENCH = ROOT / "benches" / "logic" / "acq_bench.sv"
+PARAMETERS = ROOT / "model" / "params_tt.txt"
+NOISE_SEEDS = [1, 2]
+
+# The noiseless run takes about 1.5 min and each noise run about 1 min on one free core
+TIMEOUT_S = 480
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+
+
+class BenchError(Exception):
+    """A run that cannot give its figure."""
+
+
+def compile_bench(sources, binary):
+    """Icarus binary of the sources, or BenchError with the compiler's messages."""
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"iverilog took over {TIMEOUT_S} s") from None
+    except OSError as error:
+        raise BenchError(f"iverilog cannot run: {error}") from None
+    if done.returncode != 0 or not Path(binary).is_file():
+        raise BenchError(f"iverilog failed with exit {done.returncode}:\n{done.stdout}{done.stderr}")
+
+
+def simulate(command, timeout=TIMEOUT_S):
+    """Standard output of one simulator run, or BenchError on a crash, an exit code or a time-out."""
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command[0]} took over {timeout} s") from None
+    except OSError as error:
+        raise BenchError(f"{command[0]} cannot run: {error}") from None
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def count(text, name):
+    """The whole number of the one 'name = N' line in a run's output."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            values.append(match.group(2))
+    if len(values) != 1:
+        raise BenchError(f"the run printed {len(values)} lines of '{name} = N', not one")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise BenchError(f"'{name} = {values[0]}' is not a count")
+    return int(values[0])
+
+
+def runs(binary):
+    """Label and command of each run: noiseless, then the noise estimate at fixed seeds."""
+    base = ["vvp", "-n", str(binary), f"+params={PARAMETERS}"]
+    found = [("noiseless", base)]
+    found += [(f"noise seed {seed}", base + ["+noise=1", f"+seed={seed}"]) for seed in NOISE_SEEDS]
+    return found
+
+
+def collect(commands, timeout=TIMEOUT_S):
+    """Cases and failures summed over the runs; every run must report both."""
+    total_cases = total_failures = 0
+    for label, command in commands:
+        print(f"running the bench, {label}", flush=True)
+        text = simulate(command, timeout)
+
+        # Keep each run's own figures out of the bench's
+        for line in text.splitlines():
+            if not FIGURE.match(line):
+                print(line)
+        cases, failures = count(text, "cases"), count(text, "failures")
+        if cases == 0:
+            raise BenchError(f"the {label} run checked no case")
+        print(f"{label}: {cases} cases, {failures} failures", flush=True)
+        total_cases += cases
+        total_failures += failures
+    return total_cases, total_failures
+
+
+def work_folder(scratch):
+    """The signoff run's folder, or else the scratch folder."""
+    return Path(os.environ.get("SIGNOFF_DIR") or scratch)
+
+
+def main():
+    with tempfile.TemporaryDirectory(prefix="rtl_") as scratch:
+        folder = work_folder(scratch)
+        binary = folder / "acq_bench.vvp"
+        try:
+            print(f"compiling {BENCH.name} with the controller and the model in {folder}", flush=True)
+            compile_bench([CONTROLLER, MODEL, BENCH], binary)
+            cases, failures = collect(runs(binary))
+        except BenchError as error:
+            print(f"rtl: {error}", file=sys.stderr)
+            return 1
+    print(f"cases = {cases}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
