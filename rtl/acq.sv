@@ -10,7 +10,7 @@ module acq #(
   output logic       locked
 );
 
-  typedef enum logic [2:0] {SEARCH, CONFIRM, RUN, DOWN, LOCK} state_t;
+  typedef enum logic [2:0] {SEARCH, CONFIRM, RUN, RUN_ZERO, DOWN, DOWN_ZERO, LOCK} state_t;
 
   state_t     state;
   logic [3:0] last_one;
@@ -72,6 +72,23 @@ module acq #(
             end else begin
               tap <= tap + 4'd1;
             end
+          end else begin
+            state <= RUN_ZERO;
+          end
+        end
+
+        // Hold the tap one more bit so that one missing pulse does not end the climb
+        RUN_ZERO: begin
+          if (rx) begin
+            last_one <= tap;
+            if (tap == 4'd15) begin
+              at_end <= 1'b1;
+              state  <= DOWN;
+              tap    <= tap - 4'd1;
+            end else begin
+              state <= RUN;
+              tap   <= tap + 4'd1;
+            end
           end else if (last_one == 4'd0) begin
             state <= LOCK;
             tap   <= centre(4'd0, last_one, at_end);
@@ -84,11 +101,27 @@ module acq #(
         // Step down from the top of the run to the zero below it. The preamble
         // may have begun mid-sweep, so the first one of the climb is not used.
         DOWN: begin
-          if (rx && tap != 4'd0) begin
+          if (!rx) begin
+            state <= DOWN_ZERO;
+          end else if (tap != 4'd0) begin
             tap <= tap - 4'd1;
           end else begin
             state <= LOCK;
-            tap   <= centre(rx ? tap : tap + 4'd1, last_one, at_end);
+            tap   <= centre(4'd0, last_one, at_end);
+          end
+        end
+
+        // Hold the tap one more bit so that one missing pulse does not end the descent
+        DOWN_ZERO: begin
+          if (!rx) begin
+            state <= LOCK;
+            tap   <= centre(tap + 4'd1, last_one, at_end);
+          end else if (tap != 4'd0) begin
+            state <= DOWN;
+            tap   <= tap - 4'd1;
+          end else begin
+            state <= LOCK;
+            tap   <= centre(4'd0, last_one, at_end);
           end
         end
 
