@@ -1,6 +1,7 @@
 # Bench timer and select tests
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -37,16 +38,53 @@ def test_timer_enable_window_and_power_up():
 
 def test_stepped_select_changes_after_clock_falls():
     tbit = 100e-9
-    text = receiver.stepped_select([0, 1, 8], tbit)
-    assert level(text, "vsel0", tbit / 2 + 1e-9) == pytest.approx(0)
-    assert level(text, "vsel0", tbit / 2 + 2.2e-9) == pytest.approx(VDD)
-    assert level(text, "vsel3", tbit + tbit / 2 + 1e-9) == pytest.approx(0)
-    assert level(text, "vsel3", tbit + tbit / 2 + 2.2e-9) == pytest.approx(VDD)
-    assert level(text, "vsel0", tbit + tbit / 2 + 2.2e-9) == pytest.approx(0)
+    text = receiver.stepped_select([0, 1, 8], tbit, 0.66e-9)
+    assert level(text, "vsel0", tbit / 2 + 0.6e-9) == pytest.approx(0)
+    assert level(text, "vsel0", tbit / 2 + 0.8e-9) == pytest.approx(VDD)
+    assert level(text, "vsel3", tbit + tbit / 2 + 0.6e-9) == pytest.approx(0)
+    assert level(text, "vsel3", tbit + tbit / 2 + 0.8e-9) == pytest.approx(VDD)
+    assert level(text, "vsel0", tbit + tbit / 2 + 0.8e-9) == pytest.approx(0)
+
+
+def test_stepped_select_follows_its_hold():
+    tbit = 100e-9
+    text = receiver.stepped_select([0, 1], tbit, 1.04e-9)
+    assert level(text, "vsel0", tbit / 2 + 1.0e-9) == pytest.approx(0)
+    assert level(text, "vsel0", tbit / 2 + 1.2e-9) == pytest.approx(VDD)
 
 
 def test_fixed_select_is_binary_least_significant_first():
     text = receiver.fixed_select(9)
-    assert "vsel0 sel0_in 0 {vdd}" in text
-    assert "vsel1 sel1_in 0 0" in text
-    assert "vsel3 sel3_in 0 {vdd}" in text
+    assert "vsel0 sel0 0 {vdd}" in text
+    assert "vsel1 sel1 0 0" in text
+    assert "vsel3 sel3 0 {vdd}" in text
+
+
+class Corner:
+    def __init__(self, process):
+        self.process = process
+
+
+TIMING = Path(__file__).resolve().parent / "cases" / "clock_to_output.txt"
+
+
+@pytest.mark.parametrize("process, expected", [("ss", 1.0432e-9), ("tt", 0.6587e-9), ("ff", 0.4326e-9)])
+def test_clock_to_output_by_process(process, expected):
+    assert receiver.clock_to_output(Corner(process), TIMING) == pytest.approx(expected)
+
+
+def test_clock_to_output_refuses_an_unknown_process():
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.clock_to_output(Corner("sf"), TIMING)
+
+
+def test_clock_to_output_refuses_a_missing_file(tmp_path):
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.clock_to_output(Corner("tt"), tmp_path / "clock_to_output.txt")
+
+
+def test_clock_to_output_refuses_a_garbled_file(tmp_path):
+    garbled = tmp_path / "clock_to_output.txt"
+    garbled.write_text("slow = 1.04\ntt = fast\n")
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.clock_to_output(Corner("tt"), garbled)

@@ -82,9 +82,12 @@ make link
 make check
 ```
 
-`make check` installs the Python packages, builds the netlists and the controller library, runs
-the unit tests (`make test`), runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`. CI calls it from `.ci/run`, which first installs the system packages.
+`make check` installs the Python packages, builds the netlists, the controller library and the
+drawn cells, then takes the controller through the OpenROAD flow (`make flow`) while it runs the
+unit tests (`make test`) and `signoff run signoff/core.toml`, and last runs `signoff run
+signoff/uwb_rx.toml` and prints `signoff/pending`. The receiver's benches read the controller's
+clock-to-output from the flow. CI calls it from `.ci/run`, which first installs the system
+packages.
 
 The project needs the `signoff` command, which is installed on the machine and is the project's
 sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
@@ -93,8 +96,11 @@ sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. W
 `signoff/core.toml` judges the drawn correlator and latch: DRC, LVS and extraction, the
 `core_trip` row and the two planted core faults. Outside CI, `make crossed` runs each block's
 shortest bench at the four crossed corners and `make mismatch` runs `prbs` on 8 mismatch parts;
-both write their table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make layout-plots`
-redraws the layout pictures.
+both write their table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make ber` and
+`make ranging` run the long records on the model (bit errors against amplitude over 10,000-bit
+records, and the ranging error of a scaled tap delay with the controller in the loop), and
+`make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make plots` and
+`make layout-plots` redraw the datasheet's pictures.
 
 To run one bench at one corner while you design:
 
@@ -110,9 +116,11 @@ signoff sim signoff/uwb_rx.toml lna_ac --corner slow
 | `xschem/` | leaf cells, one xschem schematic each, with the reason for each size beside the device |
 | `spice/uwb_rx.spice` | top cell `uwb_rx`, wired by hand, and `uwb_rx_core` with a supply pin a block group |
 | `rtl/` | acquisition controller `acq.sv` and its d_cosim wrapper `acq_cosim.sv` |
-| `benches/` | ngspice decks, and `parts/frontend.inc` with the source leg and the threshold reference |
-| `uwbrx/` | Python: stimulus writer, whole-receiver benches (`link`, `prbs`, `power`, `sequencing`) and measurements |
-| `tests/` | pytest tests of the measurements and the controller; `tests/cases/` holds their inputs |
+| `model/` | real-number model `uwb_rx_model.sv`, its stimulus bench, its tt parameters (generated) and the ranging bench |
+| `flow/` | the controller's OpenROAD flow: `run.sh`, configuration, SDC and the OpenSTA step |
+| `benches/` | ngspice decks, `parts/frontend.inc` with the source leg and the threshold reference, and `logic/` with the controller's bench and reset test |
+| `uwbrx/` | Python: stimulus writer, whole-receiver benches (`link`, `prbs`, `power`, `sequencing`), the model bench, the flow and logic bench runners, the long records and measurements |
+| `tests/` | pytest tests of the measurements and the controller; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the signoff configuration, the copy of the locked limits, and the pending list |
 | `layout/` | Magic Tcl scripts of the drawn cells `mixint` and `latch`, and `common.tcl` that both use |
 | `crossed/`, `mismatch/` | configurations of the runs outside CI: crossed corners (`make crossed`) and the receiver's mismatch run (`make mismatch`) |
@@ -132,7 +140,9 @@ signoff sim signoff/uwb_rx.toml lna_ac --corner slow
 
 The controller `acq` has ports `clk rst_n rx tap[3:0] locked`. It samples `rx` on the rising edge of
 its clock, which the benches feed from the bit clock through a kit inverter, so it samples `q` at the
-falling edge of `clk`. Its tap register changes 2 ns after that edge, while the line is idle.
+falling edge of `clk`. In d_cosim its tap register changes one clock-to-output of the routed register
+after that edge (the flow's OpenSTA figure for the corner's process), while the line is idle. The
+top cell buffers `sel0` to `sel3` with kit cells on the receiver's own supply.
 
 ## Benches
 
@@ -144,7 +154,11 @@ the slowest cold wake-up of the LNA bias, and the controller is held in reset fo
 | bench | what it runs | figures |
 |---|---|---|
 | `link` | reset, 32 preamble ones, 16 PRBS payload bits at 10 Mb/s, controller in the loop | `lock_pulses`, `tap_error`, `first_tap`, `last_tap`, `locked_tap`, `payload_correct`, `cpu_s` |
-| `prbs` | single-pulse tap sweep, then 64 PRBS bits at tap 8 | `bits_correct`, `one_level_mv`, `zero_level_mv`, `sweep_aligned_mv`, `sweep_negative_mv`, `cpu_s` |
+| `prbs` | 64 PRBS bits at tap 8 | `bits_correct`, `one_level_mv`, `zero_level_mv`, `cpu_s` |
+| `model` | block runs for the model's parameters, then the same pulses at taps 5 to 11 on the model and the whole receiver | `error_pct`, every parameter, `conversion_v_per_vs`, `cm_drop_mv` |
+| `rtl` | `acq` in Icarus around the model, 107 cases | `failures` |
+| `reset` | `acq` in Icarus, every input known, reset asserted and released | `unknowns` |
+| `flow` | reads the flow's reports in `build/flow` | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, clock-to-output |
 | `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
 | `off` | `en` low with `clk` high after a launched edge, then with `clk` low | `ratio_pct` (the larger of the two against the LNA's on current) |
 | `offset` | integrator and latch, trip found by bisection, 30 seeds | `offset_mv` |
@@ -160,4 +174,5 @@ the slowest cold wake-up of the LNA bias, and the controller is held in reset fo
 ## Packages
 
 The Python packages are numpy, scipy, matplotlib and pytest, from `requirements.txt`. ngspice,
-xschem, Verilator, Icarus Verilog and the IHP kit come with the machine.
+xschem, Verilator, Icarus Verilog, Magic, OpenROAD-flow-scripts and the IHP kit come with the
+machine.
