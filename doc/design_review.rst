@@ -25,7 +25,7 @@ checks the fix on the circuit.
      - With one bench delay at every corner, the aligned tap drifts to 14 or 15 at fast and to about 3 at slow, and the lock lands short or never happens.
      - serious
      - The bench sets its delay at each corner from two short runs so that the one lobe peaks at the centre of tap 8's template. A run that reaches tap 15 locks at the first detecting tap plus the nominal half-width.
-     - ``link`` prints ``first_tap``, ``last_tap`` and ``locked_tap`` at every corner. The model's tap sweep is not built yet.
+     - ``link`` prints ``first_tap``, ``last_tap`` and ``locked_tap`` at every corner. The ``model`` bench runs taps 5 to 11 about the tap that the model aligns, on transistors and on the model, at every corner, and ``make ranging`` sweeps the tap delay on the model.
    * - R3
      - At slow the one-level falls to about the 20 mV threshold, from low LNA gain, a wide template and a ``vbmix`` current that follows vdd - VGS.
      - serious
@@ -70,7 +70,7 @@ checks the fix on the circuit.
      - Reset is released before the transmitter starts. If the idle sweep has reached tap 10 when the preamble begins, taps 10 and 11 read one and the controller locks at 11, three taps off, where the signal barely clears the threshold. About 6 of the 16 starting taps cut the run short.
      - serious
      - After the first zero above the run the controller steps down from the last detecting tap to the next zero and takes the first detecting tap from that pass. Only the first one of the climb is confirmed.
-     - ``tests/test_acq.py`` runs the controller in Icarus with the preamble starting at each of the 16 taps. The logic bench around the model is not built yet.
+     - ``tests/test_acq.py`` runs the controller in Icarus with the preamble starting at each of the 16 taps, and the ``rtl`` bench does the same around the model, each start checked against the tap that the model aligns (row ``logic_bench``).
    * - S2
      - The common mode of ``thp/thn`` was not given. At mid-supply the threshold pair conducts weakly and the effective threshold is about 3 mV, not 20 mV, so a quarter of parts would read zeros as ones.
      - serious
@@ -119,12 +119,12 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - F5
      - The controller's tap changes 2 ns after its sampling edge because the d_cosim model says so; a synthesised register changes a few hundred ps after the edge.
      - moderate
-     - The d_cosim output delay will be the flow's clock-to-output. Not done yet; listed in ``signoff/pending``.
-     - ``sequencing`` at tt and slow, ``link`` at every corner, once the flow exists.
+     - The d_cosim output delay is the routed register's clock-to-output from the flow's OpenSTA step, by the corner's process (0.70 ns at tt, 1.11 ns at slow, 0.46 ns at fast), and ``sequencing`` changes ``sel`` at that time after the fall of ``clk``.
+     - ``sequencing`` at tt and slow, ``link`` at every corner.
    * - F6
      - The kit buffers that drive ``sel`` run from the bench supply, so ``power`` leaves them out.
      - moderate
-     - They will run from the receiver's supply. Not done yet; listed in ``signoff/pending``.
+     - The four ``sg13g2_buf_1`` cells sit in the top cell on the receiver's ``vdd_dyn``, so ``power`` and ``off`` count them.
      - ``power``.
    * - F7
      - In the mismatch run one whole-receiver run stopped with "timestep too small" near a slow decision.

@@ -603,3 +603,17 @@ period and drops the SDC's {0 56} waveform, so every later step timed a
 50 % duty clock and its setup slack read 6 ns too high. A hook after global
 routing reads the SDC again; the flow's last setup slack then equals the
 OpenSTA step's.
+
+Missing preamble pulse moved the lock two taps
+----------------------------------------------
+
+The ``rtl`` bench (the controller in Icarus around the model at tt, delay
+1.990 ns, aligned tap 8, ones at taps 6 to 10) failed 5 of 86 cases when one
+preamble pulse was missing inside the run. From start 0 with no pulse in
+preamble bit 8 the taps went 0 1 2 3 4 5 6 6 7 5 with decisions
+0 0 0 0 0 0 1 1 0 0, and the controller locked at tap 6. Cause: the missing
+pulse read as the zero that ends the climb (or, in other cases, the descent).
+Fix: the states ``RUN_ZERO`` and ``DOWN_ZERO`` hold the tap for one more bit
+on such a zero, and a one in that bit resumes the pass. Every case passes; the
+lock takes two more pulses (25 at worst from the 16 starts at tt on the
+model, 21 on the transistor ``link`` at tt).
