@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout flow layout-plots test signoff check check-core check-receiver link plots clean crossed mismatch contrib model-params ber ranging
+.PHONY: all setup netlists cosim layout flow layout-plots test signoff check tested signoff-core signoff-receiver link plots clean crossed mismatch contrib model-params ber ranging
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -79,23 +79,25 @@ signoff: netlists cosim layout flow
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Tests and the drawn core's sign-off, which need no flow
-check-core: netlists cosim layout
+# Unit tests once the cells are built
+tested: netlists cosim layout
 	$(MAKE) test
+
+# Each configuration's sign-off on its own
+signoff-core: netlists cosim layout
 	@echo "== signoff run signoff/core.toml"
 	signoff run signoff/core.toml -j $$(nproc)
 
-# The receiver's sign-off, which takes the controller's timing from the flow
-check-receiver: netlists cosim layout flow
-	@status=0; echo "== signoff run signoff/uwb_rx.toml"; \
-	signoff run signoff/uwb_rx.toml -j $$(nproc) || status=1; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+signoff-receiver: netlists cosim layout flow
+	@echo "== signoff run signoff/uwb_rx.toml"
+	signoff run signoff/uwb_rx.toml -j $$(nproc)
 
-# Everything CI runs. The flow runs beside the tests and the core's sign-off to keep CI short.
+# Everything CI runs. The flow runs beside the builds and the tests, and the two sign-offs run
+# side by side, because the receiver's long runs leave cores idle at their end.
 check: setup
-	$(MAKE) -j4 netlists cosim layout
-	@status=0; $(MAKE) -j2 -k flow check-core || status=1; \
-	$(MAKE) check-receiver || status=1; exit $$status
+	@status=0; $(MAKE) -j4 -k flow tested || status=1; \
+	$(MAKE) -j2 -k -Oline signoff-core signoff-receiver || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the link at tt, from reset to the decoded payload
 link: setup
