@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq, curve_fit
 
 from . import measure, receiver, spice, stimulus
-from .waves import crossings, read_wrdata, sample
+from .waves import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model/uwb_rx_model.sv", ROOT / "model/model_tb.sv"]
