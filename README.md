@@ -102,6 +102,16 @@ records, and the ranging error of a scaled tap delay with the controller in the 
 `make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make plots` and
 `make layout-plots` redraw the datasheet's pictures.
 
+Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the
+project and that must turn a passing check into a failing one:
+
+| fault | slip | caught by |
+|---|---|---|
+| `precharge_via.patch` | a via left out of the correlator's precharge path | `lvs` (`core`) |
+| `threshold_tail.patch` | the latch's threshold tail drawn 1.5 times the signal tail | `core_trip` (`core`) |
+| `replica_width.patch` | the discharge replica in `lna_bias` entered at a whole side instead of a third | `discharge_rate` (`uwb_rx`); the model's conversion falls with it, from 0.61 to 0.24 V/(V ns) at tt |
+| `unlock_on_zero.patch` | the controller leaves lock on a payload zero | `logic_bench` (`uwb_rx`) |
+
 To run one bench at one corner while you design:
 
 ```
