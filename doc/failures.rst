@@ -603,3 +603,67 @@ period and drops the SDC's {0 56} waveform, so every later step timed a
 50 % duty clock and its setup slack read 6 ns too high. A hook after global
 routing reads the SDC again; the flow's last setup slack then equals the
 OpenSTA step's.
+
+Lock after 27 pulses at fast
+----------------------------
+
+The ``rtl`` bench on the model's fast parameters, where the run of detecting
+taps is 7 wide (taps 5 to 11), passed every case, but the preamble that began
+at tap 12 locked after 27 pulses against the plan's budget of 26. At tt and
+slow the run is 5 wide and the slowest start locked after 25. The trace showed
+where the bits went: 9 to sweep from tap 12 round to tap 5, 2 to confirm the
+first one, 6 to climb the run, 2 to confirm the zero above it, then 6 more to
+step back down through the same run and 2 to confirm the zero below it. A run
+w taps wide that begins k taps above the start took k + 2w + 4 bits, so each
+extra tap of run width cost two bits.
+
+When the search arrives from below, the tap under the climb's first one has
+already read a zero. The descent now starts at that tap and confirms the zero
+there, and it steps on down only when that tap reads a one, which happens when
+the preamble began inside the run. A run that starts at tap 0 has no tap below
+it and locks once its upper end is confirmed. The climb's first one is held in
+a register of its own (20 flip-flops in place of 16). From below, a lock now
+takes k + w + 5 bits, and the farthest start (just above the run, k = 16 - w)
+needs 21 bits whatever the run width. Every one and every ending zero is still
+confirmed, the lock is still the centre rounded half up, and the tap-15 rule
+and the wrap are unchanged.
+
+The bench gained 16 cases whose run is cut by tap 0 (aligned tap 2), which is
+the path that locks without a descent. The slow and fast rows below use the
+model bench's parameters at those corners (``python3 -m uwbrx.rtl --params
+FILE``). Worst lock in pulses, ``rtl`` bench on the model (noiseless cases and
+the two noise seeds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Before, any start
+     - After, any start
+     - After, missing pulse
+     - After, noise
+     - Cases, failures after
+   * - tt
+     - 25
+     - 21
+     - 18
+     - 19
+     - 116, 0
+   * - slow
+     - 25
+     - 21
+     - 18
+     - 19
+     - 116, 0
+   * - fast
+     - 27
+     - 21
+     - 19
+     - 19
+     - 120, 0
+
+Before the change the missing-pulse cases took up to 21, 21 and 24 pulses and
+the noise cases up to 24, 24 and 26. The sweep testbench in ``tests`` read
+``locked`` in the same time step as the clock edge that set it and so counted
+one bit more than the bench (28 for the same start). It now reads it 1 ns
+after the edge.

@@ -13,6 +13,7 @@ module acq #(
   typedef enum logic [2:0] {SEARCH, CONFIRM, RUN, RUN_ZERO, DOWN, DOWN_ZERO, LOCK} state_t;
 
   state_t     state;
+  logic [3:0] first_one;
   logic [3:0] last_one;
   logic       at_end;
 
@@ -29,10 +30,11 @@ module acq #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= SEARCH;
-      tap      <= 4'd0;
-      last_one <= 4'd0;
-      at_end   <= 1'b0;
+      state     <= SEARCH;
+      tap       <= 4'd0;
+      first_one <= 4'd0;
+      last_one  <= 4'd0;
+      at_end    <= 1'b0;
     end else begin
       case (state)
 
@@ -50,14 +52,16 @@ module acq #(
             state <= SEARCH;
             tap   <= tap + 4'd1;
           end else if (tap == 4'd15) begin
-            last_one <= tap;
-            at_end   <= 1'b1;
-            state    <= DOWN;
-            tap      <= tap - 4'd1;
+            first_one <= tap;
+            last_one  <= tap;
+            at_end    <= 1'b1;
+            state     <= DOWN;
+            tap       <= tap - 4'd1;
           end else begin
-            last_one <= tap;
-            state    <= RUN;
-            tap      <= tap + 4'd1;
+            first_one <= tap;
+            last_one  <= tap;
+            state     <= RUN;
+            tap       <= tap + 4'd1;
           end
         end
 
@@ -65,12 +69,15 @@ module acq #(
         RUN: begin
           if (rx) begin
             last_one <= tap;
-            if (tap == 4'd15) begin
+            if (tap != 4'd15) begin
+              tap <= tap + 4'd1;
+            end else if (first_one != 4'd0) begin
               at_end <= 1'b1;
               state  <= DOWN;
-              tap    <= tap - 4'd1;
+              tap    <= first_one - 4'd1;
             end else begin
-              tap <= tap + 4'd1;
+              state <= LOCK;
+              tap   <= centre(4'd0, tap, 1'b1);
             end
           end else begin
             state <= RUN_ZERO;
@@ -81,25 +88,29 @@ module acq #(
         RUN_ZERO: begin
           if (rx) begin
             last_one <= tap;
-            if (tap == 4'd15) begin
-              at_end <= 1'b1;
-              state  <= DOWN;
-              tap    <= tap - 4'd1;
-            end else begin
+            if (tap != 4'd15) begin
               state <= RUN;
               tap   <= tap + 4'd1;
+            end else if (first_one != 4'd0) begin
+              at_end <= 1'b1;
+              state  <= DOWN;
+              tap    <= first_one - 4'd1;
+            end else begin
+              state <= LOCK;
+              tap   <= centre(4'd0, tap, 1'b1);
             end
-          end else if (last_one == 4'd0) begin
+          end else if (first_one != 4'd0) begin
+            state <= DOWN;
+            tap   <= first_one - 4'd1;
+          end else begin
             state <= LOCK;
             tap   <= centre(4'd0, last_one, at_end);
-          end else begin
-            state <= DOWN;
-            tap   <= last_one - 4'd1;
           end
         end
 
-        // Step down from the top of the run to the zero below it. The preamble
-        // may have begun mid-sweep, so the first one of the climb is not used.
+        // Descend from just below the first one of the climb. That tap is normally
+        // the zero below the run, but if the preamble began inside the run it reads
+        // a one, and the descent steps on down to the run's true lower edge.
         DOWN: begin
           if (!rx) begin
             state <= DOWN_ZERO;

@@ -13,6 +13,7 @@ module acq_tb;
 
   // Receiver stand-in: a one on taps low..high while the preamble runs
   int low, high, pulses;
+  int worst = 0;
   bit preamble;
 
   always @(negedge clk) rx <= preamble && (tap >= low) && (tap <= high);
@@ -36,10 +37,13 @@ module acq_tb;
       #1 bits++;
     end
     preamble = 1'b1;
+
+    // Count the bits sampled up to and including the one that locks
     while (!locked && pulses < 64) begin
       @(posedge clk);
-      pulses++;
+      #1 pulses++;
     end
+    if (pulses > worst) worst = pulses;
     repeat (20) begin
       preamble = 1'b0;
       @(posedge clk);
@@ -50,7 +54,17 @@ module acq_tb;
   initial begin
     for (int start = 0; start < 16; start++) run_case(start, 5, 11);
     for (int start = 0; start < 16; start++) run_case(start, 12, 15);
-    run_case(0, 0, 2);
+    for (int start = 0; start < 3; start++) run_case(start, 0, 2);
+
+    // Runs of one and two taps, and a run over the whole line
+    run_case(0, 8, 8);
+    run_case(8, 8, 8);
+    run_case(0, 7, 8);
+    run_case(8, 7, 8);
+    run_case(0, 0, 15);
+    run_case(9, 0, 15);
+
+    $display("worst lock %0d pulses", worst);
     $finish;
   end
 

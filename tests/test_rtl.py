@@ -44,6 +44,36 @@ def test_missing_or_garbled_failures_line_fails(text):
         rtl.count(text, "failures")
 
 
+def test_runs_default_to_the_tt_parameters():
+    commands = [command for _, command in rtl.runs(Path("bench.vvp"))]
+    assert rtl.PARAMETERS == rtl.ROOT / "model" / "params_tt.txt"
+    assert all(f"+params={rtl.PARAMETERS}" in command for command in commands)
+    assert rtl.arguments([]).params == rtl.PARAMETERS
+
+
+def test_runs_take_another_corners_parameters():
+    chosen = Path("fast") / "parameters.txt"
+    assert rtl.arguments(["--params", str(chosen)]).params == chosen
+    commands = [command for _, command in rtl.runs(Path("bench.vvp"), chosen)]
+    assert len(commands) == 1 + len(rtl.NOISE_SEEDS)
+    assert all(f"+params={chosen}" in command for command in commands)
+    assert not any(f"+params={rtl.PARAMETERS}" in command for command in commands)
+
+
+def test_missing_parameter_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rtl.main(["--params", str(tmp_path / "absent.txt")]) == 1
+    assert "no parameter file" in capsys.readouterr().err
+
+
+def test_parameter_file_without_its_values_fails(iverilog, tmp_path, monkeypatch):
+    print("running the bench on a parameter file that lacks every value but one")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    garbled = tmp_path / "parameters.txt"
+    garbled.write_text("lna_gain = 9.0\n")
+    assert rtl.main(["--params", str(garbled)]) == 1
+
+
 def test_run_without_its_failures_line_fails():
     with pytest.raises(rtl.BenchError, match="failures"):
         rtl.collect([("cut", fake_run("case x: pass", "cases = 1"))])

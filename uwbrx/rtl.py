@@ -1,5 +1,6 @@
 # Controller bench around the model
 
+import argparse
 import os
 import re
 import subprocess
@@ -64,9 +65,9 @@ def count(text, name):
     return int(values[0])
 
 
-def runs(binary):
+def runs(binary, parameters=PARAMETERS):
     """Label and command of each run: noiseless, then the noise estimate at fixed seeds."""
-    base = ["vvp", "-n", str(binary), f"+params={PARAMETERS}"]
+    base = ["vvp", "-n", str(binary), f"+params={parameters}"]
     found = [("noiseless", base)]
     found += [(f"noise seed {seed}", base + ["+noise=1", f"+seed={seed}"]) for seed in NOISE_SEEDS]
     return found
@@ -97,14 +98,27 @@ def work_folder(scratch):
     return Path(os.environ.get("SIGNOFF_DIR") or scratch)
 
 
-def main():
+def arguments(argv):
+    """Options of a run by hand. The signoff bench gives none, so it runs the tt parameters."""
+    parser = argparse.ArgumentParser(prog="python3 -m uwbrx.rtl", description="Controller bench around the model.")
+    parser.add_argument("--params", type=Path, default=PARAMETERS,
+                        help="model parameter file, such as the model bench's parameters.txt at another corner")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments([] if argv is None else argv)
     with tempfile.TemporaryDirectory(prefix="rtl_") as scratch:
         folder = work_folder(scratch)
         binary = folder / "acq_bench.vvp"
+        parameters = options.params.resolve()
         try:
+            if not parameters.is_file():
+                raise BenchError(f"no parameter file {parameters}")
             print(f"compiling {BENCH.name} with the controller and the model in {folder}", flush=True)
             compile_bench([CONTROLLER, MODEL, BENCH], binary)
-            cases, failures = collect(runs(binary))
+            print(f"model parameters from {parameters}", flush=True)
+            cases, failures = collect(runs(binary, parameters))
         except BenchError as error:
             print(f"rtl: {error}", file=sys.stderr)
             return 1
@@ -114,4 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

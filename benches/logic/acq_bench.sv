@@ -208,8 +208,9 @@ module acq_bench;
     if (aligned < lowest || aligned > highest)
       miss($sformatf("aligned tap %0d is outside %0d..%0d, so the case does not test what it names", aligned, lowest, highest));
 
-    // A case aimed at the end of the line also needs its run to reach tap 15
+    // A case aimed at either end of the line also needs its run to reach that end
     if (highest == 15 && last_one != 15) miss("the run stops short of tap 15");
+    if (lowest == 0 && first_one != 0) miss("the run starts above tap 0");
   endtask
 
   // Reset the loop at a delay, then step with no pulse to the start tap
@@ -307,16 +308,18 @@ module acq_bench;
   endtask
 
   initial begin
-    real middle, delay_14, delay_15, edge_delay;
+    real middle, delay_2, delay_14, delay_15, edge_delay;
     int  pulses, reference, top_of_run;
 
     if (!$value$plusargs("noise=%d", noise)) noise = 0;
 
-    // Bench delays: the centre of the line, and the two taps at its end
+    // Bench delays: the centre of the line, and taps near both ends
     delay_for_tap(8, middle);
+    delay_for_tap(2, delay_2);
     delay_for_tap(14, delay_14);
     delay_for_tap(15, delay_15);
-    $display("delays for taps 8, 14 and 15: %.3f %.3f %.3f ns", middle * 1e9, delay_14 * 1e9, delay_15 * 1e9);
+    $display("delays for taps 8, 2, 14 and 15: %.3f %.3f %.3f %.3f ns", middle * 1e9, delay_2 * 1e9, delay_14 * 1e9,
+             delay_15 * 1e9);
 
     if (noise == 0) begin
 
@@ -326,6 +329,9 @@ module acq_bench;
       // Runs cut by the end of the line
       for (int start = 0; start < 16; start++) run_case("b14", delay_14, start, -1, -1, SHORT_PAYLOAD, 14, 15, pulses);
       for (int start = 0; start < 16; start++) run_case("b15", delay_15, start, -1, -1, SHORT_PAYLOAD, 14, 15, pulses);
+
+      // Runs cut by the start of the line, where the descent has no zero below the run
+      for (int start = 0; start < 16; start++) run_case("d", delay_2, start, -1, -1, SHORT_PAYLOAD, 0, 3, pulses);
 
       // One missing pulse at each preamble bit up to the lock, from tap 0 and from inside the run
       run_case("c", middle, 0, -1, -1, 0, 7, 9, reference);
