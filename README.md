@@ -166,7 +166,7 @@ the slowest cold wake-up of the LNA bias, and the controller is held in reset fo
 | `link` | reset, 32 preamble ones, 16 PRBS payload bits at 10 Mb/s, controller in the loop | `lock_pulses`, `tap_error`, `first_tap`, `last_tap`, `locked_tap`, `payload_correct`, `cpu_s` |
 | `prbs` | 64 PRBS bits at tap 8 | `bits_correct`, `one_level_mv`, `zero_level_mv`, `cpu_s` |
 | `model` | block runs for the model's parameters, then the same pulses at taps 5 to 11 on the model and the whole receiver | `error_pct`, every parameter, `conversion_v_per_vs`, `cm_drop_mv` |
-| `rtl` | `acq` in Icarus around the model, 107 cases | `failures` |
+| `rtl` | `acq` in Icarus around the model, 116 cases | `failures` |
 | `reset` | `acq` in Icarus, every input known, reset asserted and released | `unknowns` |
 | `flow` | reads the flow's reports in `build/flow` | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, clock-to-output |
 | `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
