@@ -663,7 +663,12 @@ the two noise seeds):
      - 120, 0
 
 Before the change the missing-pulse cases took up to 21, 21 and 24 pulses and
-the noise cases up to 24, 24 and 26. The sweep testbench in ``tests`` read
+the noise cases up to 24, 24 and 26. On the receiver, the ``link`` bench at tt
+(extracted core, controller in Verilator) locked after 16 pulses at tap 8 on a
+run of taps 5 to 10, with no tap error and 16 of 16 payload bits. The stock
+flow routes the larger controller (188 cells, 2656 um2) with no violation,
+32.3 ns of setup slack and 0.174 ns of hold slack, and its clock-to-output of
+``tap`` is 1.051, 0.663 and 0.435 ns at slow, tt and fast. The sweep testbench in ``tests`` read
 ``locked`` in the same time step as the clock edge that set it and so counted
 one bit more than the bench (28 for the same start). It now reads it 1 ns
 after the edge.
