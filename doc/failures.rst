@@ -295,7 +295,7 @@ Three designs were tried, and each missed it:
 * mirror tails with minimum-length pairs of 5.2 um2 (this design): 190 to 240 mV.
 
 The cause is the input common mode. The PMOS cross pair only regenerates once ``oa`` has fallen by
-about |VTp| plus the cross pair's VGS, about 0.8 V, and the input drains follow ``oa`` down, so the
+about ``|VTp|`` plus the cross pair's VGS, about 0.8 V, and the input drains follow ``oa`` down, so the
 tail node falls from about 1.05 V (it floats up to one threshold below the inputs while the latch
 precharges) to about 0.25 V before ``valid``. The input gates follow the tail through Cgs. The
 charge pulled is Cgs times that swing whatever the tail current, so a 3 mV latch share (6.8 um2 a
