@@ -509,3 +509,62 @@ minutes each), ``lna_settle`` 1,800 s, ``offset`` 1,340 s. ``lna_settle`` ran
 half the time. A 2 ns step limit in the whole-receiver decks saved only 5 %,
 and the KLU solver 12 %, so neither was taken. The next CI run took 1549 s,
 with 0.199, 0.075 and 0.251 dB at tt, slow and fast.
+
+LNA cascode in triode at the low-supply crossings
+-------------------------------------------------
+
+At ``ff_hot_lv`` and ``ss_bcs`` the cascode runs below its saturation voltage (``lna_ac``,
+V_DS - V_DSAT of -196 and -134 mV, input 16 mV, against 50 mV). The operating points show why.
+The LNA current is one NMOS VGS over an rppd resistor, so it does not follow the supply: 0.92 mA
+a side at ``ff_hot_lv`` (as at tt) and 0.75 mA at ``ss_bcs``. The triode load has its gate at
+ground, so its strength follows the supply, the PMOS corner and the temperature. At tt it runs at
+0.456 V against a V_DSAT of 0.633 V. At 1.08 V the same current puts it in saturation (0.685 V
+against 0.613 V at ``ff_hot_lv``, 0.681 V against 0.489 V at ``ss_bcs``), so the outputs sit at
+0.39 and 0.40 V and the cascode has no room. The gain is high there (22.3 and 26.6 dB) because
+the load is saturated. The cascode gate is a diode plus a resistor divider from the enable
+buffer, so it follows vdd by about 0.64 and the NMOS threshold by about 0.36. At ``ss_bcs`` it
+leaves the input device 170 mV of V_DS against a V_DSAT of 137 mV.
+
+The tt gain comes from the same effect. The load's small-signal resistance at tt is about twice
+its DC resistance, so any change that keeps the load out of saturation at 1.08 V also costs
+gain at tt, where the plan asks for 16.5 dB. Three attempts were made, each on the schematic
+LNA and bias with the extracted core as load (``lna_ac`` at the two crossings and at tt, slow
+and fast). ``lna_settle`` was not run for them, because none met the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cascode at ff_hot_lv (mV)
+     - Input at ss_bcs (mV)
+     - Gain at tt, slow, fast (dB)
+   * - none
+     - -196.3
+     - 16.0
+     - 19.39, 20.21, 18.61
+   * - load 14 um instead of 12 um
+     - 68.8
+     - 37.7
+     - 15.35, 15.69, 14.87
+   * - 4.7 kohm rppd across each load
+     - 44.2
+     - 37.2
+     - 16.33, 16.56, 15.88
+   * - input pair 160 um (replica and dump 16 um), with the 4.7 kohm resistors
+     - 30.0
+     - 46.8
+     - 16.66, 16.61, 16.58
+
+The wider load met the cascode budget at ``ff_hot_lv`` but left the input short at ``ss_bcs``
+and took 4 dB from the tt gain, below its 16.5 dB budget. The resistor across the load does not
+saturate, so it holds the output up at 1.08 V for less gain lost, but the input at ``ss_bcs``
+still missed, because the cascode gate falls with the supply there. The wider input pair lowers
+its V_DSAT and raises gm, which brought the tt gain back above 16.5 dB, but the cascode at
+``ff_hot_lv`` fell to 30 mV. Scratch runs of the same changes over load width, mirror ratio and
+cascode divider showed the same trade every time: a tt gain of 16.5 dB leaves the cascode at
+``ff_hot_lv`` below 50 mV. Each change was dropped. The least headroom at the two crossings was best with the wider
+load (37.7 mV, input at ``ss_bcs``), which broke the gain budget. Of the changes that kept the
+gain budget, the third came nearest (30.0 mV, cascode at ``ff_hot_lv``). The row stays listed
+in ``signoff/pending``. A fix would need a load whose gate is
+biased from a replica, so that its resistance holds over the supply, which adds a loop with its
+own stability row.
