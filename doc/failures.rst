@@ -568,3 +568,51 @@ gain budget, the third came nearest (30.0 mV, cascode at ``ff_hot_lv``). The row
 in ``signoff/pending``. A fix would need a load whose gate is
 biased from a replica, so that its resistance holds over the supply, which adds a loop with its
 own stability row.
+
+Power at 1 Mb/s against the plan's 50 uW
+----------------------------------------
+
+The ``power`` bench at tt reads 49.99 uW on this revision (LNA 31.55, bias 12.23, the rest
+6.22 uW), against 50.06 uW in the last CI run. A transient of the bias alone splits its 12.2 uW
+per bit as follows: 6.7 uW for the always-on reference of ``vbmix`` (5.5 uA), 2.5 uW for the
+mirror while ``en`` is high, 1.6 uW for the mirror after ``en`` falls, because the RC-delayed
+enable keeps it on for about 6 ns, and 1.2 uW in a tail that decays over several hundred
+nanoseconds. That tail is the replica loop restoring ``vbmix`` after the switching edge has
+coupled into it through C5. Three cuts were tried, each with the ``power`` figure at tt and the
+``mixint`` bench at the corners where its rows are tight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in ``lna_bias``
+     - Power at tt (uW)
+     - Discharge-gate step at fast (mV)
+     - Discharge rate at slow (mV/ns)
+   * - none
+     - 49.99
+     - 4.79
+     - 25.97
+   * - an inverter on ``en`` and a 0.5 um / 0.5 um pull-down empty ``endly`` when ``en`` falls
+     - 49.22
+     - 5.01
+     - 25.86
+   * - replica and dump at 1/20 of a side (6 um), mirror 15 um, so half the mirror current
+     - 48.73
+     - 5.22
+     - 26.13
+   * - mirror 28 um instead of 30 um, 6 % less LNA current
+     - 48.15
+     - 5.40
+     - not run
+
+Each cut met the 50 uW budget and each broke the ``discharge_gate_step`` row at fast (5 mV),
+which the present design meets with 0.2 mV to spare. The gate step depends on the exact time at
+which the ``vbn`` hold closes about 5 ns after ``en`` rises, and on the LNA output step then.
+The pull-down holds ``endly`` low for the inverter's delay after ``en`` rises, so the hold closes
+later and ``vbn`` read 0.3 mV lower 5 ns after the edge in a scratch run of the bias at fast.
+The smaller mirror changes how fast the hold charges, and the lower LNA current changes the
+output step. The first cut also left the slow discharge rate 3 uV/ns above its lower limit.
+The third cut cost 1.8 dB of LNA gain at tt (17.6 dB in ``lna_ac``), which would lower the
+one-level further, because the triode load runs near saturation. ``lna_settle`` at tt read
+0.19 dB with the first cut, and it was not run for the others. All three were dropped, and the
+design keeps its 49.99 uW. A cut that keeps the gate step must re-centre the hold timing with it.
