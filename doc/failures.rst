@@ -624,7 +624,7 @@ The drawn latch decides 1 mV in 2.10 ns at slow (CI run, extracted) against 2 ns
 schematic reads 1.82 ns at slow (``latch`` with ``--schematic``, kick 184.2 mV, trip points 19.09
 and 18.98 mV), so the drawn wiring adds about 0.28 ns. With both tails eight times the mirror
 diode instead of six (8 um by 0.5 um), the schematic decided in 1.76 ns at slow, with a kick of
-189.5 mV and trip points of 19.12 and 19.01 mV. The tails only set how fast the common mode falls
-before the PMOS cross pair regenerates, so a third more tail current saved 60 ps. With the same
+189.5 mV and trip points of 19.12 and 19.01 mV. A third more tail current saved only 60 ps, so
+most of the decision time is not set by the tail current (the waveforms were not examined). With the same
 wiring delay the drawn latch would still take about 2.04 ns, an estimate that was not simulated.
 The sizing was not adopted, because the latch is drawn and any change needs its layout.
