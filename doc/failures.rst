@@ -628,3 +628,143 @@ diode instead of six (8 um by 0.5 um), the schematic decided in 1.76 ns at slow,
 most of the decision time is not set by the tail current (the waveforms were not examined). With the same
 wiring delay the drawn latch would still take about 2.04 ns, an estimate that was not simulated.
 The sizing was not adopted, because the latch is drawn and any change needs its layout.
+
+Discharge rate spread over mismatch
+-----------------------------------
+
+The one-level spread of ``make mismatch`` was traced to the discharge current. Its contributor
+table was made on a scratch copy of the schematic at tt: the operating point of the ``lna_ac``
+deck (LNA, bias, the correlator held in precharge with the template high, and the latch), with
+one device at a time moved by one sigma of each of the kit's mismatch terms (threshold
+3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of the area, current factor 0.5 and
+0.33 % um, 2 nm of length, 4 nm of width). The share is the change of the discharge current,
+root sum of squares over the four terms. The resistors were lengthened by their own sigma,
+0.94 % for the 64 um rhigh sources and 2.2 % for the 13.5 um replica feed, from a 60-sample
+Monte Carlo run of the kit's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Sigma Vt (mV)
+     - Share of the discharge current (%)
+   * - M52, discharge replica
+     - 4 / 0.3
+     - 3.56
+     - 9.2
+   * - M43, unit diode of the reference
+     - 2 / 0.5
+     - 3.90
+     - 8.3
+   * - M54, sink of one core current at ``vbmix``
+     - 2 / 0.5
+     - 3.90
+     - 7.8
+   * - M47, gate of the triode resistor
+     - 0.5 / 5
+     - 2.47
+     - 6.9
+   * - M44, eight units of the reference
+     - 16 / 0.5
+     - 1.38
+     - 5.8
+   * - R10, source of the reference's mirror input
+     - 0.5 / 64
+     - 
+     - 3.6
+   * - M1 and M2, discharge pair, each
+     - 12 / 0.3
+     - 2.06
+     - 2.6
+   * - R13, replica feed
+     - 0.5 / 13.5
+     - 
+     - 2.6
+   * - M46, triode resistor
+     - 2 / 12
+     - 0.80
+     - 2.2
+   * - M40, reference mirror input
+     - 4 / 2
+     - 0.78
+     - 2.1
+   * - R12, M42, M51, R11, M41, M45
+     - 
+     - 
+     - 1.8 or less each
+   * - template switches, keepers, start-up devices
+     - 
+     - 
+     - 0.03 or less
+
+The root sum of squares is 18.5 %. The ``mixint`` bench over the mismatch configuration at tt
+(``signoff sim mismatch/uwb_rx_mismatch.toml mixint --corner tt --samples 8``, extracted
+correlator, schematic bias) read 27.4 to 47.8 mV/ns, a sigma of 6.37 mV/ns about a mean of
+34.4 mV/ns (18.5 %), against 30.07 mV/ns for the part with no mismatch. The discharge devices
+and the replica run in weak inversion, so a threshold error turns into current exponentially,
+and the replica loop amplifies the errors of the reference. The replica current is the feed
+through R13 less one core current sunk by M54, and R13 carries about 4.7 core currents at the
+0.12 V that M51 holds across it. A core-current error reaches the replica 1.27 times larger,
+and an error in M54 moves ``rtop`` through the VSG of M51 as well. The spread of the pair
+itself (M1 and M2) is small. Most of the spread comes from the small devices of the always-on
+reference and from the replica.
+
+Three attempts were made on ``lna_bias``, each run on the same 8 seeds. A seed draws every
+device in netlist order, so an added device shifts the draws of the cells after it, and the
+parts are the same only in that sense. With 8 parts a sigma is known to about 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Nominal (mV/ns)
+     - Range over 8 parts (mV/ns)
+     - Sigma (mV/ns)
+     - Sigma over mean
+   * - none
+     - 30.07
+     - 27.42 to 47.82
+     - 6.37
+     - 18.5 %
+   * - M43 and M54 8 um, M44 64 um (four times the area, same L and finger), R13 12 um to restore the current
+     - 31.03
+     - 26.51 to 40.02
+     - 5.09
+     - 15.5 %
+   * - a second replica M60 (4 um / 0.3 um) and template-switch replica M61 beside M52 and M53, R13 7.55 um for twice the replica current
+     - 29.98
+     - 26.76 to 47.97
+     - 6.82
+     - 20.6 %
+   * - the first change, with M47 at four times its width (2 um in four fingers), fed four times the current by M42 (16 um) over R12 (16 um)
+     - 30.78
+     - 25.40 to 41.75
+     - 5.48
+     - 17.0 %
+
+The table predicted 13.4 % for the first change and 12.3 % for the third, and the 8 parts read
+15.5 and 17.0 %, within what 8 parts can resolve. The second change halves only the variance of
+M52, which the table puts at a quarter of the total, and it did not show in 8 parts. It also
+draws about 2.1 uA more from the always-on supply (2.5 uW, from the operating point), and the
+third draws 1.6 uA more (1.9 uW), so both would break the 50 uW power budget. The first change
+costs no current, moved the nominal rate by 3.2 %, and left the gate step at tt at 3.56 mV. It
+was not adopted, because its one-levels were not run (``make mismatch``) and its rows were not
+checked at slow and fast. Note that a length in M47 changes the reference current strongly
+(0.5 um by 5 um to 2 um by 20 um cut the discharge current from 6.6 to 2.0 uA in a scratch
+operating point), so M47 was widened only.
+
+The rate explains only part of the one-level spread. The 8 parts of ``make mismatch`` read
+one-levels with a sigma of 18.7 mV about a mean of 50.9 mV (37 %), and the LNA gain follows
+mismatch as well. A
+contributor table of the LNA gain at 400 MHz, made the same way on ``lna_ac`` (MOS terms only),
+gives 22 % root sum of squares. Its largest terms are the LNA input replica M12 in ``lna_bias``
+(12 um by 0.13 um, 17.5 %, of which 15.0 % from its threshold and 8.9 % from a 2 nm length
+error), the bias mirror input M21 (7.0 %), each input device M1 and M2 (6.1 %, mostly from a
+2 nm length error), and the VGS stack M18 and M19 (3.9 to 4.3 %). The minimum-length replica
+sets the LNA current, and the triode load runs near saturation, so the gain moves about 0.3 dB
+for each percent of current (see the LNA headroom entry). The length term does not shrink with
+width, because the kit draws 2 nm a device. With both terms near 20 % and a nominal
+one-level of 52.7 mV, some of 8 parts can be expected below 40 mV until both the discharge current
+and the LNA current are made less sensitive to mismatch. The row stays listed in
+``signoff/pending``.
