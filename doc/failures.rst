@@ -646,6 +646,26 @@ the path that locks without a descent. The slow and fast rows below use the
 model bench's parameters at those corners (``python3 -m uwbrx.rtl --params
 FILE``). Worst lock in pulses, ``rtl`` bench on the model (noiseless cases and
 the two noise seeds):
+LNA cascode in triode at the low-supply crossings
+-------------------------------------------------
+
+At ``ff_hot_lv`` and ``ss_bcs`` the cascode runs below its saturation voltage (``lna_ac``,
+V_DS - V_DSAT of -196 and -134 mV, input 16 mV, against 50 mV). The operating points show why.
+The LNA current is one NMOS VGS over an rppd resistor, so it does not follow the supply: 0.92 mA
+a side at ``ff_hot_lv`` (as at tt) and 0.75 mA at ``ss_bcs``. The triode load has its gate at
+ground, so its strength follows the supply, the PMOS corner and the temperature. At tt it runs at
+0.456 V against a V_DSAT of 0.633 V. At 1.08 V the same current puts it in saturation (0.685 V
+against 0.613 V at ``ff_hot_lv``, 0.681 V against 0.489 V at ``ss_bcs``), so the outputs sit at
+0.39 and 0.40 V and the cascode has no room. The gain is high there (22.3 and 26.6 dB) because
+the load is saturated. The cascode gate is a diode plus a resistor divider from the enable
+buffer, so it follows vdd by about 0.64 and the NMOS threshold by about 0.36. At ``ss_bcs`` it
+leaves the input device 170 mV of V_DS against a V_DSAT of 137 mV.
+
+The tt gain comes from the same effect. The load's small-signal resistance at tt is about twice
+its DC resistance, so any change that keeps the load out of saturation at 1.08 V also costs
+gain at tt, where the plan asks for 16.5 dB. Three attempts were made, each on the schematic
+LNA and bias with the extracted core as load (``lna_ac`` at the two crossings and at tt, slow
+and fast). ``lna_settle`` was not run for them, because none met the budget.
 
 .. list-table::
    :header-rows: 1
@@ -685,3 +705,237 @@ flow routes the larger controller (188 cells, 2656 um2) with no violation,
 ``locked`` in the same time step as the clock edge that set it and so counted
 one bit more than the bench (28 for the same start). It now reads it 1 ns
 after the edge.
+   * - Change
+     - Cascode at ff_hot_lv (mV)
+     - Input at ss_bcs (mV)
+     - Gain at tt, slow, fast (dB)
+   * - none
+     - -196.3
+     - 16.0
+     - 19.39, 20.21, 18.61
+   * - load 14 um instead of 12 um
+     - 68.8
+     - 37.7
+     - 15.35, 15.69, 14.87
+   * - 4.7 kohm rppd across each load
+     - 44.2
+     - 37.2
+     - 16.33, 16.56, 15.88
+   * - input pair 160 um (replica and dump 16 um), with the 4.7 kohm resistors
+     - 30.0
+     - 46.8
+     - 16.66, 16.61, 16.58
+
+The wider load met the cascode budget at ``ff_hot_lv`` but left the input short at ``ss_bcs``
+and took 4 dB from the tt gain, below its 16.5 dB budget. The resistor across the load does not
+saturate, so it holds the output up at 1.08 V for less gain lost, but the input at ``ss_bcs``
+still missed, because the cascode gate falls with the supply there. The wider input pair lowers
+its V_DSAT and raises gm, which brought the tt gain back above 16.5 dB, but the cascode at
+``ff_hot_lv`` fell to 30 mV. Scratch runs of the same changes over load width, mirror ratio and
+cascode divider showed the same trade every time: a tt gain of 16.5 dB leaves the cascode at
+``ff_hot_lv`` below 50 mV. Each change was dropped. The least headroom at the two crossings was best with the wider
+load (37.7 mV, input at ``ss_bcs``), which broke the gain budget. Of the changes that kept the
+gain budget, the third came nearest (30.0 mV, cascode at ``ff_hot_lv``). The row stays listed
+in ``signoff/pending``. A fix would need a load whose gate is
+biased from a replica, so that its resistance holds over the supply, which adds a loop with its
+own stability row.
+
+Power at 1 Mb/s against the plan's 50 uW
+----------------------------------------
+
+The ``power`` bench at tt reads 49.99 uW on this revision (LNA 31.55, bias 12.23, the rest
+6.22 uW), against 50.06 uW in the last CI run. A transient of the bias alone splits its 12.2 uW
+per bit as follows: 6.7 uW for the always-on reference of ``vbmix`` (5.5 uA), 2.5 uW for the
+mirror while ``en`` is high, 1.6 uW for the mirror after ``en`` falls, because the RC-delayed
+enable keeps it on for about 6 ns, and 1.2 uW in a tail that decays over several hundred
+nanoseconds. That tail is the replica loop restoring ``vbmix`` after the switching edge has
+coupled into it through C5. Three cuts were tried, each with the ``power`` figure at tt and the
+``mixint`` bench at the corners where its rows are tight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in ``lna_bias``
+     - Power at tt (uW)
+     - Discharge-gate step at fast (mV)
+     - Discharge rate at slow (mV/ns)
+   * - none
+     - 49.99
+     - 4.79
+     - 25.97
+   * - an inverter on ``en`` and a 0.5 um / 0.5 um pull-down empty ``endly`` when ``en`` falls
+     - 49.22
+     - 5.01
+     - 25.86
+   * - replica and dump at 1/20 of a side (6 um), mirror 15 um, so half the mirror current
+     - 48.73
+     - 5.22
+     - 26.13
+   * - mirror 28 um instead of 30 um, 6 % less LNA current
+     - 48.15
+     - 5.40
+     - not run
+
+Each cut met the 50 uW budget and each broke the ``discharge_gate_step`` row at fast (5 mV),
+which the present design meets with 0.2 mV to spare. The gate step depends on the exact time at
+which the ``vbn`` hold closes about 5 ns after ``en`` rises, and on the LNA output step then.
+The pull-down holds ``endly`` low for the inverter's delay after ``en`` rises, so the hold closes
+later and ``vbn`` read 0.3 mV lower 5 ns after the edge in a scratch run of the bias at fast.
+The smaller mirror changes how fast the hold charges, and the lower LNA current changes the
+output step. The first cut also left the slow discharge rate 3 uV/ns above its lower limit.
+The third cut cost 1.8 dB of LNA gain at tt (17.6 dB in ``lna_ac``), which would lower the
+one-level further, because the triode load runs near saturation. ``lna_settle`` at tt read
+0.19 dB with the first cut, and it was not run for the others. All three were dropped, and the
+design keeps its 49.99 uW. A cut that keeps the gate step must re-centre the hold timing with it.
+
+Decision time at slow, a third sizing
+-------------------------------------
+
+The drawn latch decides 1 mV in 2.10 ns at slow (CI run, extracted) against 2 ns. The present
+schematic reads 1.82 ns at slow (``latch`` with ``--schematic``, kick 184.2 mV, trip points 19.09
+and 18.98 mV), so the drawn wiring adds about 0.28 ns. With both tails eight times the mirror
+diode instead of six (8 um by 0.5 um), the schematic decided in 1.76 ns at slow, with a kick of
+189.5 mV and trip points of 19.12 and 19.01 mV. A third more tail current saved only 60 ps, so
+most of the decision time is not set by the tail current (the waveforms were not examined). With the same
+wiring delay the drawn latch would still take about 2.04 ns, an estimate that was not simulated.
+The sizing was not adopted, because the latch is drawn and any change needs its layout.
+
+Discharge rate spread over mismatch
+-----------------------------------
+
+The one-level spread of ``make mismatch`` was traced to the discharge current. Its contributor
+table was made on a scratch copy of the schematic at tt: the operating point of the ``lna_ac``
+deck (LNA, bias, the correlator held in precharge with the template high, and the latch), with
+one device at a time moved by one sigma of each of the kit's mismatch terms (threshold
+3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of the area, current factor 0.5 and
+0.33 % um, 2 nm of length, 4 nm of width). The share is the change of the discharge current,
+root sum of squares over the four terms. The resistors were lengthened by their own sigma,
+0.94 % for the 64 um rhigh sources and 2.2 % for the 13.5 um replica feed, from a 60-sample
+Monte Carlo run of the kit's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Sigma Vt (mV)
+     - Share of the discharge current (%)
+   * - M52, discharge replica
+     - 4 / 0.3
+     - 3.56
+     - 9.2
+   * - M43, unit diode of the reference
+     - 2 / 0.5
+     - 3.90
+     - 8.3
+   * - M54, sink of one core current at ``vbmix``
+     - 2 / 0.5
+     - 3.90
+     - 7.8
+   * - M47, gate of the triode resistor
+     - 0.5 / 5
+     - 2.47
+     - 6.9
+   * - M44, eight units of the reference
+     - 16 / 0.5
+     - 1.38
+     - 5.8
+   * - R10, source of the reference's mirror input
+     - 0.5 / 64
+     - 
+     - 3.6
+   * - M1 and M2, discharge pair, each
+     - 12 / 0.3
+     - 2.06
+     - 2.6
+   * - R13, replica feed
+     - 0.5 / 13.5
+     - 
+     - 2.6
+   * - M46, triode resistor
+     - 2 / 12
+     - 0.80
+     - 2.2
+   * - M40, reference mirror input
+     - 4 / 2
+     - 0.78
+     - 2.1
+   * - R12, M42, M51, R11, M41, M45
+     - 
+     - 
+     - 1.8 or less each
+   * - template switches, keepers, start-up devices
+     - 
+     - 
+     - 0.03 or less
+
+The root sum of squares is 18.5 %. The ``mixint`` bench over the mismatch configuration at tt
+(``signoff sim mismatch/uwb_rx_mismatch.toml mixint --corner tt --samples 8``, extracted
+correlator, schematic bias) read 27.4 to 47.8 mV/ns, a sigma of 6.37 mV/ns about a mean of
+34.4 mV/ns (18.5 %), against 30.07 mV/ns for the part with no mismatch. The discharge devices
+and the replica run in weak inversion, so a threshold error turns into current exponentially,
+and the replica loop amplifies the errors of the reference. The replica current is the feed
+through R13 less one core current sunk by M54, and R13 carries about 4.7 core currents at the
+0.12 V that M51 holds across it. A core-current error reaches the replica 1.27 times larger,
+and an error in M54 moves ``rtop`` through the VSG of M51 as well. The spread of the pair
+itself (M1 and M2) is small. Most of the spread comes from the small devices of the always-on
+reference and from the replica.
+
+Three attempts were made on ``lna_bias``, each run on the same 8 seeds. A seed draws every
+device in netlist order, so an added device shifts the draws of the cells after it, and the
+parts are the same only in that sense. With 8 parts a sigma is known to about 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Nominal (mV/ns)
+     - Range over 8 parts (mV/ns)
+     - Sigma (mV/ns)
+     - Sigma over mean
+   * - none
+     - 30.07
+     - 27.42 to 47.82
+     - 6.37
+     - 18.5 %
+   * - M43 and M54 8 um, M44 64 um (four times the area, same L and finger), R13 12 um to restore the current
+     - 31.03
+     - 26.51 to 40.02
+     - 5.09
+     - 15.5 %
+   * - a second replica M60 (4 um / 0.3 um) and template-switch replica M61 beside M52 and M53, R13 7.55 um for twice the replica current
+     - 29.98
+     - 26.76 to 47.97
+     - 6.82
+     - 20.6 %
+   * - the first change, with M47 at four times its width (2 um in four fingers), fed four times the current by M42 (16 um) over R12 (16 um)
+     - 30.78
+     - 25.40 to 41.75
+     - 5.48
+     - 17.0 %
+
+The table predicted 13.4 % for the first change and 12.3 % for the third, and the 8 parts read
+15.5 and 17.0 %, within what 8 parts can resolve. The second change halves only the variance of
+M52, which the table puts at a quarter of the total, and it did not show in 8 parts. It also
+draws about 2.1 uA more from the always-on supply (2.5 uW, from the operating point), and the
+third draws 1.6 uA more (1.9 uW), so both would break the 50 uW power budget. The first change
+costs no current, moved the nominal rate by 3.2 %, and left the gate step at tt at 3.56 mV. It
+was not adopted, because its one-levels were not run (``make mismatch``) and its rows were not
+checked at slow and fast. Note that a length in M47 changes the reference current strongly
+(0.5 um by 5 um to 2 um by 20 um cut the discharge current from 6.6 to 2.0 uA in a scratch
+operating point), so M47 was widened only.
+
+The rate explains only part of the one-level spread. The 8 parts of ``make mismatch`` read
+one-levels with a sigma of 18.7 mV about a mean of 50.9 mV (37 %), and the LNA gain follows
+mismatch as well. A
+contributor table of the LNA gain at 400 MHz, made the same way on ``lna_ac`` (MOS terms only),
+gives 22 % root sum of squares. Its largest terms are the LNA input replica M12 in ``lna_bias``
+(12 um by 0.13 um, 17.5 %, of which 15.0 % from its threshold and 8.9 % from a 2 nm length
+error), the bias mirror input M21 (7.0 %), each input device M1 and M2 (6.1 %, mostly from a
+2 nm length error), and the VGS stack M18 and M19 (3.9 to 4.3 %). The minimum-length replica
+sets the LNA current, and the triode load runs near saturation, so the gain moves about 0.3 dB
+for each percent of current (see the LNA headroom entry). The length term does not shrink with
+width, because the kit draws 2 nm a device. With both terms near 20 % and a nominal
+one-level of 52.7 mV, some of 8 parts can be expected below 40 mV until both the discharge current
+and the LNA current are made less sensitive to mismatch. The row stays listed in
+``signoff/pending``.
