@@ -646,26 +646,6 @@ the path that locks without a descent. The slow and fast rows below use the
 model bench's parameters at those corners (``python3 -m uwbrx.rtl --params
 FILE``). Worst lock in pulses, ``rtl`` bench on the model (noiseless cases and
 the two noise seeds):
-LNA cascode in triode at the low-supply crossings
--------------------------------------------------
-
-At ``ff_hot_lv`` and ``ss_bcs`` the cascode runs below its saturation voltage (``lna_ac``,
-V_DS - V_DSAT of -196 and -134 mV, input 16 mV, against 50 mV). The operating points show why.
-The LNA current is one NMOS VGS over an rppd resistor, so it does not follow the supply: 0.92 mA
-a side at ``ff_hot_lv`` (as at tt) and 0.75 mA at ``ss_bcs``. The triode load has its gate at
-ground, so its strength follows the supply, the PMOS corner and the temperature. At tt it runs at
-0.456 V against a V_DSAT of 0.633 V. At 1.08 V the same current puts it in saturation (0.685 V
-against 0.613 V at ``ff_hot_lv``, 0.681 V against 0.489 V at ``ss_bcs``), so the outputs sit at
-0.39 and 0.40 V and the cascode has no room. The gain is high there (22.3 and 26.6 dB) because
-the load is saturated. The cascode gate is a diode plus a resistor divider from the enable
-buffer, so it follows vdd by about 0.64 and the NMOS threshold by about 0.36. At ``ss_bcs`` it
-leaves the input device 170 mV of V_DS against a V_DSAT of 137 mV.
-
-The tt gain comes from the same effect. The load's small-signal resistance at tt is about twice
-its DC resistance, so any change that keeps the load out of saturation at 1.08 V also costs
-gain at tt, where the plan asks for 16.5 dB. Three attempts were made, each on the schematic
-LNA and bias with the extracted core as load (``lna_ac`` at the two crossings and at tt, slow
-and fast). ``lna_settle`` was not run for them, because none met the budget.
 
 .. list-table::
    :header-rows: 1
@@ -705,6 +685,31 @@ flow routes the larger controller (188 cells, 2656 um2) with no violation,
 ``locked`` in the same time step as the clock edge that set it and so counted
 one bit more than the bench (28 for the same start). It now reads it 1 ns
 after the edge.
+
+LNA cascode in triode at the low-supply crossings
+-------------------------------------------------
+
+At ``ff_hot_lv`` and ``ss_bcs`` the cascode runs below its saturation voltage (``lna_ac``,
+V_DS - V_DSAT of -196 and -134 mV, input 16 mV, against 50 mV). The operating points show why.
+The LNA current is one NMOS VGS over an rppd resistor, so it does not follow the supply: 0.92 mA
+a side at ``ff_hot_lv`` (as at tt) and 0.75 mA at ``ss_bcs``. The triode load has its gate at
+ground, so its strength follows the supply, the PMOS corner and the temperature. At tt it runs at
+0.456 V against a V_DSAT of 0.633 V. At 1.08 V the same current puts it in saturation (0.685 V
+against 0.613 V at ``ff_hot_lv``, 0.681 V against 0.489 V at ``ss_bcs``), so the outputs sit at
+0.39 and 0.40 V and the cascode has no room. The gain is high there (22.3 and 26.6 dB) because
+the load is saturated. The cascode gate is a diode plus a resistor divider from the enable
+buffer, so it follows vdd by about 0.64 and the NMOS threshold by about 0.36. At ``ss_bcs`` it
+leaves the input device 170 mV of V_DS against a V_DSAT of 137 mV.
+
+The tt gain comes from the same effect. The load's small-signal resistance at tt is about twice
+its DC resistance, so any change that keeps the load out of saturation at 1.08 V also costs
+gain at tt, where the plan asks for 16.5 dB. Three attempts were made, each on the schematic
+LNA and bias with the extracted core as load (``lna_ac`` at the two crossings and at tt, slow
+and fast). ``lna_settle`` was not run for them, because none met the budget.
+
+.. list-table::
+   :header-rows: 1
+
    * - Change
      - Cascode at ff_hot_lv (mV)
      - Input at ss_bcs (mV)
