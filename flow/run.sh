@@ -4,6 +4,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts: '${FLOW_HOME:-}'"; exit 1; }
 work=$root/build/flow
 cores=${FLOW_CORES:-2}
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
