@@ -705,7 +705,8 @@ The tt gain comes from the same effect. The load's small-signal resistance at tt
 its DC resistance, so any change that keeps the load out of saturation at 1.08 V also costs
 gain at tt, where the plan asks for 16.5 dB. Three attempts were made, each on the schematic
 LNA and bias with the extracted core as load (``lna_ac`` at the two crossings and at tt, slow
-and fast). ``lna_settle`` was not run for them, because none met the budget.
+and fast). ``lna_settle`` was run at tt for the third only (0.17 dB, cold wake-up 55 ns), because
+none met the budget.
 
 .. list-table::
    :header-rows: 1
@@ -944,3 +945,166 @@ width, because the kit draws 2 nm a device. With both terms near 20 % and a nomi
 one-level of 52.7 mV, some of 8 parts can be expected below 40 mV until both the discharge current
 and the LNA current are made less sensitive to mismatch. The row stays listed in
 ``signoff/pending``.
+
+Fixed delay above 0.5 ns
+------------------------
+
+T_fix, from the rise of ``clk`` at the receiver's pin to the start of the
+template at tap 0 (both at vdd/2), read 0.548 ns at tt against the 0.5 ns
+budget, and 0.875 and 0.392 ns at slow and fast (``model`` bench, whose timing
+run loads the line and the template generator with the correlator and the
+latch). The timing run was repeated at tt with a 5 ps step and the nodes of
+the path saved. It reads 536 ps in all, so the bench's 1 ns step reads about
+12 ps high. In the receiver the line took 410 ps and the template generator
+127 ps, against 386 and 93 ps in their own benches (``taps`` and ``tmplgen``),
+whose loads and input edges are lighter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Edge at vdd/2
+     - Delay (ps)
+   * - first inverter of stage 0
+     - ``xs0.m`` falls
+     - 65
+   * - second inverter of stage 0
+     - ``t0`` rises
+     - 87
+   * - mux NAND2 of tap 0
+     - ``xm0.n0`` falls
+     - 62
+   * - mux NAND4 of taps 0 to 3
+     - ``g0`` rises
+     - 56
+   * - mux NAND2 of the last level
+     - ``xm4.n0`` falls
+     - 49
+   * - mux NAND4 of the last level
+     - ``out`` rises
+     - 92
+   * - template generator NAND
+     - ``tmplb`` falls
+     - 84
+   * - template generator driver
+     - ``tmpl`` rises
+     - 42
+
+Two parts stood out. Stage 0 was a starved stage like every tap, so a whole
+tap delay (152 ps) passed before tap 0 existed. The last NAND4 lifted the
+template generator's input (10 um of gate and 4 fF of wire) with one 1.2 um
+PMOS, with a 120 ps edge from 20 to 80 % that also slowed the template
+generator's NAND. Three changes were run on the transistors. T_fix comes from
+the ``model`` bench's timing run at tt with its own 1 ns step, and tau from
+``taps`` (167.4, 266 and 117 ps at tt, slow and fast before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - T_fix at tt
+     - tau at tt, slow, fast
+     - Result
+   * - 1. stage 0 unstarved, its starve gates on the rails, same cell and load
+     - 492 ps
+     - 167.6, 266.5, 116.9 ps
+     - meets by 8 ps, less than the step error
+   * - 2. last mux level drawn in the line with 3 um PMOS, stage 0 starved
+     - 499 ps
+     - 166.6, 265.1, 116.3 ps
+     - meets by 1 ps
+   * - 3. both
+     - 445 ps (435 ps at a 5 ps step)
+     - 166.7, 265.4, 116.4 ps
+     - meets by 55 ps
+
+With attempt 3, stage 0 takes 107 ps, the mux 225 ps and the template
+generator 103 ps (5 ps step, tt). In the ``model`` bench T_fix is 0.445, 0.706
+and 0.319 ns at tt, slow and fast, so its spread over the corners fell from
+483 to 387 ps. A PMOS of 2 um or 4 um in the last level gave 459 and 440 ps
+together with attempt 1. The other rows that use the line still hold.
+``sequencing`` reads no early strobe at tt and slow, ``off`` reads 0.333 % at
+fast, the model agrees with the transistors within 7.63, 6.58 and 11.62 % at
+tt, slow and fast, and ``link`` at tt locks at tap 8 in 21 pulses and decodes
+16 of 16 bits. The template generator is unchanged, so its row stays at 1.00,
+1.38 and 0.86 ns (``tmplgen``), and its width in the receiver moves from 0.959
+to 0.979 ns at tt (1.335 and 0.844 ns at slow and fast). The stronger last
+level also shortens the step where the path moves to the next input of the
+last NAND4. The steps from taps 3, 7 and 11 are 143.7, 143.1 and 142.4 ps at
+tt (151.3, 149.9 and 148.3 ps before), and the others 169 to 177 ps. No row
+judges single steps.
+
+Rejected on the way, in a two-bit cut of the same timing run: a leaner
+template generator input (2 um discharge switch and 0.5 um reset device) with
+attempt 1 gave 465 ps but widened the template from 0.972 to 1.001 ns at tt,
+because the switch's resistance adds to the 5.8 kohm delay resistor, and the
+template is already 1.38 ns at slow against 1.4 ns. Two inverters behind the
+mux with attempt 1 gave 523 ps, because the NAND4 itself stays slow.
+
+The third attempt is not in this revision. It was run on the blocks at every corner, on ``model``
+at every corner and on ``link`` at tt, but ``link`` and ``prbs`` at slow and fast had not run on it
+when this revision went to its CI run, so the line stays as it was and T_fix stays at 0.548 ns
+(``signoff/pending``). It is the next change to the line.
+
+One-level at tt below its budget
+--------------------------------
+
+The integrator's aligned output at tap 8 is 57.16 mV at tt in the ``model`` bench (its transistor
+run, schematic with the extracted core) and the one-level 52.7 mV in ``prbs`` (CI run), against
+70 mV. The discharge devices run in weak inversion, so the conversion follows the discharge
+current, and the LNA lobe at their gates follows the LNA gain. The correlator is drawn, so its
+coupling capacitors and discharge pair were left alone, and the attempts were made in the LNA
+and its bias. The discharge rate may rise by no more than about 10 % at tt, because fast sits at
+32.68 mV/ns against a 36.08 mV/ns limit. The LNA gain is set by the triode load, and a narrower
+load raises it steeply because the load runs near saturation (see the LNA headroom entry).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Aligned output at tt (mV)
+     - Discharge rate at tt (mV/ns)
+     - Other figures
+   * - none
+     - 57.16
+     - 30.07
+     - 
+   * - R13 12.7 um instead of 13.5 um, 8 % more replica current
+     - 60.19
+     - 32.44
+     - rate 28.08 at slow and 35.15 at fast, gate step 4.74 mV at fast
+   * - load 11.5 um instead of 12 um
+     - 66.82
+     - 30.23
+     - LNA gain 20.72, 21.73 and 19.76 dB at tt, slow and fast; headroom 52.0 mV (cascode, fast) and 53.3 mV (input, slow); at ``ss_bcs`` the input device falls to -6.8 mV and the cascode to -220.5 mV, at ``ff_hot_lv`` the cascode to -236.2 mV
+   * - both
+     - 70.33
+     - 32.61
+     - rate 34.84 at fast, gate step 3.87 and 4.26 mV at tt and fast; ``prbs`` at tt: one-level 65.5 mV, 64 of 64 bits; ``lna_settle`` at tt 0.22 dB
+
+The more current alone gains 5 % of output for 8 % of rate, a little less than in proportion
+(the cause was not examined). The narrower load gains
+17 % with the tt, slow and fast headroom budgets just met, but it takes the LNA at the two
+low-supply crossings further into triode, down to an input device in triode at ``ss_bcs``.
+Together they reach 70.3 mV in the ``model`` bench, but ``prbs`` at tt reads a one-level of
+65.5 mV, still short of the budget. No change was adopted. Each misses the budget on the
+``prbs`` figure or was not run there, and the load change makes the crossed-corner headroom,
+already missed, far worse. Reaching 70 mV without losing the crossings needs an LNA load
+that holds its resistance over the supply (see the LNA headroom entry).
+
+Continuous integration over its half hour
+-----------------------------------------
+
+The CI run of dd275a7, the first with the model, the controller's bench and
+its flow, took 2591 s against 30 minutes, though it passed. The receiver's
+sign-off took about 39 minutes of it. Its rows run in the locked order, so the
+three ``link`` and three ``prbs`` runs start first and took 1429 to 1456 and
+1041 to 1091 CPU seconds with eight runs sharing the machine, while the 30
+``offset`` samples, the three ``model`` runs (266 to 282 s each), ``rtl`` and
+the rest queued on the two cores left. The planted faults add a ``mixint`` run
+at each corner and a second ``rtl`` run (276 s). Tried before this run: the
+flow beside the builds and tests, the two sign-offs side by side, and the
+single-pulse sweep taken out of ``prbs`` (about 300 CPU seconds a corner). Not
+yet tried: the controller's bench in Verilator (the model runs about a hundred
+times faster there than in Icarus), a shorter comparison run in ``model``, and
+fewer halvings in ``offset``. Listed in ``signoff/pending``.
