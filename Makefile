@@ -92,11 +92,11 @@ signoff-receiver: netlists cosim layout flow
 	@echo "== signoff run signoff/uwb_rx.toml"
 	signoff run signoff/uwb_rx.toml -j $$(nproc)
 
-# Everything CI runs. The flow runs beside the builds and the tests, and the two sign-offs run
-# side by side, because the receiver's long runs leave cores idle at their end.
+# Everything CI runs. The flow (two cores) runs beside the builds, the tests and the core's
+# sign-off, which needs no flow; the receiver's sign-off follows, as its benches read the flow.
 check: setup
-	@status=0; $(MAKE) -j4 -k flow tested || status=1; \
-	$(MAKE) -j2 -k -Oline signoff-core signoff-receiver || status=1; \
+	@status=0; $(MAKE) -j4 -k -Oline flow tested signoff-core || status=1; \
+	$(MAKE) -k signoff-receiver || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the link at tt, from reset to the decoded payload

@@ -5,7 +5,6 @@ LNA gain settling after the enable edge
 vlna vdd_lna 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vmix vdd_mix 0 {vdd}
-vlatch vdd_latch 0 {vdd}
 
 * source network, 400 MHz sine of 30 mVpp differential EMF
 vsp emfp 0 sin(0 7.5m 400e6)
@@ -34,14 +33,9 @@ xbias en vbn vbmix vdd_bias 0 lna_bias
 xlna rfp rfn outp outn vbn en vdd_lna 0 lna
 xmix outp outn tmpl rstb intp intn vbmix vdd_mix 0 mixint
 
-* latch on the integrator, strobe held low, outputs loaded as in the latch bench
-vlclk lclk_source 0 0
-rlclk lclk_source lclk 50
-xthreshold thp thn 0 threshold
-xlatch intp intn thp thn lclk q qb valid vdd_latch 0 latch
-cq q 0 5f
-cqb qb 0 5f
-cvalid valid 0 5f
+* No latch: the integrator is held in precharge, so its outputs sit at the supply whatever loads
+* them, and the latch's 117 drawn devices cost 60 % of this run. Without it the tt figures moved by
+* 0.002 dB (gain error), 0.004 mV (LNA gate step) and 0.009 mV (integrator gate step).
 
 * power-up with the held biases and the gate networks empty
 .ic v(vbn)=0 v(vbmix)=0 v(xlna.gp)=0 v(xlna.gn)=0 v(xmix.gp)=0 v(xmix.gn)=0

@@ -29,8 +29,9 @@ xthreshold thp thn 0 threshold
 xlatch outp outn thp thn lclk q qb valid vdd 0 latch
 
 .save v(outp) v(outn) v(q) v(lclk) v(vdd)
-* The decision instant is taken at 0.6 V, vdd/2 at the typical corner where this row is judged
-.tran 0.5n 10n 0 20p
+* The decision instant is taken at 0.6 V, vdd/2 at the typical corner where this row is judged.
+* The latch decides by 6.5 ns at tt for 1 mV; q is read at 7.7 ns, after 2.5 ns of regeneration.
+.tran 0.5n 8n 0 20p
 
 .control
 * Integrator output with no signal
@@ -44,28 +45,36 @@ let threshold = tran.half
 
 * Bisect the input for the latch's trip. The input reaches the integrator output at about
 * one eighth, so -0.15 to 0.45 V covers about -19 to 56 mV there (the nominal trip, 17 mV,
-* plus seven sigmas of the drawn core either way), and 9 halvings leave 1.2 mV at the input,
-* 0.15 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
+* plus seven sigmas of the drawn core either way), and 8 halvings leave 2.3 mV at the input,
+* 0.3 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
+* Each run also keeps the integrator output at the decision instant, so the trip is the mean
+* of the outputs of the two runs that bracket it, with no run of its own.
 let lo = -0.15
 let hi = 0.45
+let out_lo = 0
+let out_hi = 0
 let step = 0
-while step < 9
+while step < 8
   setplot const
   let mid = (lo + hi) / 2
   alterparam amp = $&mid
   reset
   run
-  meas tran qend find v(q) at=9.5n
+  let difference = v(outp) - v(outn)
+  meas tran qend find v(q) at=7.7n
+  meas tran out find difference when v(lclk)=0.6 rise=1
   setplot const
   if tran.qend > threshold
     let hi = mid
+    let out_hi = tran.out
   else
     let lo = mid
+    let out_lo = tran.out
   end
   let step = step + 1
 end
 
-* Integrator output at the trip, which must lie inside the range searched
+* The trip must lie inside the range searched, so that both bracketing runs were made
 setplot const
 if lo < -0.14
   echo "Error: the trip lies below the range searched"
@@ -75,16 +84,10 @@ if hi > 0.44
   echo "Error: the trip lies above the range searched"
   quit 1
 end
-let mid = (lo + hi) / 2
-alterparam amp = $&mid
-reset
-run
-let difference = v(outp) - v(outn)
-meas tran trip find difference when v(lclk)=0.6 rise=1
-setplot const
-let offset = (tran.trip - 0.020 - vos) * 1000
+let trip = (out_lo + out_hi) / 2
+let offset = (trip - 0.020 - vos) * 1000
 let quiet_mv = vos * 1000
-let trip_mv = tran.trip * 1000
+let trip_mv = trip * 1000
 echo "quiet_mv = $&quiet_mv"
 echo "trip_mv = $&trip_mv"
 echo "offset_mv = $&offset"

@@ -1092,6 +1092,126 @@ Together they reach 70.3 mV in the ``model`` bench, but ``prbs`` at tt reads a o
 already missed, far worse. Reaching 70 mV without losing the crossings needs an LNA load
 that holds its resistance over the supply (see the LNA headroom entry).
 
+Template timing of the whole-receiver runs
+------------------------------------------
+
+Every ``link`` log read "Reducing trtol to 1 for xspice 'A' devices": with the
+controller's bridges in the deck, ngspice lowers the truncation tolerance from
+its default 7 to 1 for the whole circuit, while ``prbs``, the ``model``
+comparison and the alignment runs, which have no XSPICE device, ran at 7. Found
+while cutting the CI time: ``set xtrtol=7`` halved the ``link`` run and kept its
+lock at tt, so the same comparison run of the ``model`` bench (taps 8, 5, 6, 7,
+9, 10, 11 and 8 without a pulse, tt, schematic with the extracted core) was run
+at other settings and against a 20 ps step limit (integrator output at each
+decision, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - 8
+     - 5
+     - 6
+     - 7
+     - 9
+     - 10
+     - 11
+   * - 20 ps step limit
+     - 50,342
+     - 58.09
+     - 9.17
+     - 33.10
+     - 49.84
+     - 51.09
+     - 36.71
+     - 18.08
+   * - trtol 7
+     - 3,428
+     - 57.57
+     - 11.28
+     - 36.80
+     - 51.47
+     - 48.03
+     - 30.79
+     - 13.65
+   * - trtol 3
+     - 4,779
+     - 57.87
+     - 10.60
+     - 35.17
+     - 51.07
+     - 49.36
+     - 33.26
+     - 14.47
+   * - trtol 2
+     - 5,513
+     - 58.02
+     - 10.48
+     - 34.50
+     - 50.73
+     - 49.65
+     - 33.98
+     - 15.25
+   * - trtol 1
+     - 6,973
+     - 58.03
+     - 9.18
+     - 33.43
+     - 49.96
+     - 50.77
+     - 36.03
+     - 17.43
+   * - trtol 7, chgtol 1e-16
+     - 9,858
+     - 57.89
+     - 8.25
+     - 32.32
+     - 49.26
+     - 51.35
+     - 37.42
+     - 18.87
+   * - PWL monocycle, trtol 7 (the old stimulus)
+     - 4,609
+     - 57.16
+     - 10.71
+     - 34.72
+     - 49.86
+     - 48.96
+     - 33.41
+     - 14.36
+
+At trtol 7 the whole curve moves early by about a quarter of a tap, up to
+5.9 mV at tap 10, while the aligned tap moves by 0.5 mV. The alignment run
+showed why: at trtol 7 the template at tap 8 is centred 36 ps later (8.463
+against 8.426 ns after the bit starts) and the LNA's lobe 24 ps later than at
+trtol 1. The starved stages of the line switch slowly on small nodes, whose
+truncation error trtol 7 leaves loose, and the error adds up along the line;
+the ``taps`` bench shows the same (tap 0 moves by 15 ps between 10 and 50 ps
+step limits). ``method=trap`` at trtol 7 rang (tap 11 at -8.0 mV) and an
+absolute tolerance of 1e-13 A changed nothing. Fix: every whole-receiver run
+that is judged on timing or on misaligned taps runs at trtol 1 (``link``, the
+alignment run, the ``model`` comparison and timing runs, ``sequencing``);
+``prbs`` and ``power`` keep 7, as they are judged at the aligned tap, and
+take their bench delay from an alignment run at 7 as well: aligned at trtol 1
+(7.9245 ns) and run at 7, ``prbs`` at tt read a one-level of 49.54 mV (mean
+50.79 mV), against 51.89 mV (mean 52.86 mV) with both at 7 (7.9776 ns), since
+each setting puts the template at its own place. The ``model_agreement``
+figures of earlier runs were taken against a trtol-7 transistor run.
+
+Pulse source with a breakpoint every 50 ps
+------------------------------------------
+
+The monocycle was a PWL source with a corner every 50 ps and both ends pinned
+to zero at 2.5 sigma. Every corner is a breakpoint, after which ngspice cuts
+the step to a tenth of the gap, so each pulse cost about 100 time points, and
+the pinned ends took some of the pulse away: 57.16 mV at the aligned tap
+against 58.09 mV from the exact monocycle (20 ps step limit, table above). The
+sources are now behavioural sources of time, the monocycle of the nearest
+pulse centre times a 0/1 pattern that changes half a bit away from the
+pulses; they set no breakpoint, and in a six-bit ``link`` deck at trtol 7 they
+cut the time points from 2611 to 1931.
+
 Continuous integration over its half hour
 -----------------------------------------
 

@@ -65,27 +65,10 @@ module acq #(
           end
         end
 
-        // Climb to the first zero above the run
-        RUN: begin
-          if (rx) begin
-            last_one <= tap;
-            if (tap != 4'd15) begin
-              tap <= tap + 4'd1;
-            end else if (first_one != 4'd0) begin
-              at_end <= 1'b1;
-              state  <= DOWN;
-              tap    <= first_one - 4'd1;
-            end else begin
-              state <= LOCK;
-              tap   <= centre(4'd0, tap, 1'b1);
-            end
-          end else begin
-            state <= RUN_ZERO;
-          end
-        end
-
-        // Hold the tap one more bit so that one missing pulse does not end the climb
-        RUN_ZERO: begin
+        // Climb to the first zero above the run. RUN_ZERO holds the tap one more bit
+        // so that one missing pulse does not end the climb; a one in either state
+        // climbs on.
+        RUN, RUN_ZERO: begin
           if (rx) begin
             last_one <= tap;
             if (tap != 4'd15) begin
@@ -99,6 +82,8 @@ module acq #(
               state <= LOCK;
               tap   <= centre(4'd0, tap, 1'b1);
             end
+          end else if (state == RUN) begin
+            state <= RUN_ZERO;
           end else if (first_one != 4'd0) begin
             state <= DOWN;
             tap   <= first_one - 4'd1;
@@ -111,28 +96,22 @@ module acq #(
         // Descend from just below the first one of the climb. That tap is normally
         // the zero below the run, but if the preamble began inside the run it reads
         // a one, and the descent steps on down to the run's true lower edge.
-        DOWN: begin
-          if (!rx) begin
+        // DOWN_ZERO holds the tap one more bit so that one missing pulse does not
+        // end the descent; a one in either state descends on.
+        DOWN, DOWN_ZERO: begin
+          if (rx) begin
+            if (tap != 4'd0) begin
+              state <= DOWN;
+              tap   <= tap - 4'd1;
+            end else begin
+              state <= LOCK;
+              tap   <= centre(4'd0, last_one, at_end);
+            end
+          end else if (state == DOWN) begin
             state <= DOWN_ZERO;
-          end else if (tap != 4'd0) begin
-            tap <= tap - 4'd1;
           end else begin
-            state <= LOCK;
-            tap   <= centre(4'd0, last_one, at_end);
-          end
-        end
-
-        // Hold the tap one more bit so that one missing pulse does not end the descent
-        DOWN_ZERO: begin
-          if (!rx) begin
             state <= LOCK;
             tap   <= centre(tap + 4'd1, last_one, at_end);
-          end else if (tap != 4'd0) begin
-            state <= DOWN;
-            tap   <= tap - 4'd1;
-          end else begin
-            state <= LOCK;
-            tap   <= centre(4'd0, last_one, at_end);
           end
         end
 

@@ -88,3 +88,75 @@ def test_clock_to_output_refuses_a_garbled_file(tmp_path):
     garbled.write_text("slow = 1.04\ntt = fast\n")
     with pytest.raises(receiver.spice.SimulationError):
         receiver.clock_to_output(Corner("tt"), garbled)
+
+
+def trapezoid(t, rise, fall, edge=100e-12):
+    """0 to VDD from rise to fall, with linear edges of edge that start at rise and fall."""
+    up = np.clip((t - rise) / edge, 0, 1)
+    down = np.clip((t - fall) / edge, 0, 1)
+    return VDD * (up - down)
+
+
+def test_template_centre_of_the_first_template_after_start():
+    t = np.arange(0, 300e-9, 10e-12)
+    tmpl = trapezoid(t, 108e-9, 109e-9) + trapezoid(t, 208.4e-9, 209.4e-9)
+    centre, width = receiver.template_centre(t, tmpl, VDD, 200e-9)
+    assert centre == pytest.approx(208.9e-9 + 50e-12, abs=1e-12)
+    assert width == pytest.approx(1.0e-9, abs=1e-12)
+    centre, width = receiver.template_centre(t, tmpl, VDD, 100e-9)
+    assert centre == pytest.approx(108.5e-9 + 50e-12, abs=1e-12)
+
+
+def test_template_centre_refuses_an_inverted_or_missing_template():
+    t = np.arange(0, 300e-9, 10e-12)
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.template_centre(t, VDD - trapezoid(t, 208e-9, 209e-9), VDD, 200e-9)
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.template_centre(t, trapezoid(t, 108e-9, 109e-9), VDD, 200e-9)
+
+
+def lobes(t, centre, lag, one, other, spacing=0.8e-9, sigma=0.2e-9):
+    """A positive lobe of height one at centre + lag and a negative one of height other a spacing later."""
+    return (one * np.exp(-0.5 * ((t - centre - lag) / sigma) ** 2)
+            - other * np.exp(-0.5 * ((t - centre - lag - spacing) / sigma) ** 2))
+
+
+@pytest.mark.parametrize("one, other", [(0.14, 0.11), (0.11, 0.14)])
+def test_lobe_delay_finds_the_positive_lobe_whichever_is_larger(one, other):
+    t = np.arange(300e-9, 400e-9, 5e-12)
+    centre = 308e-9
+    lag, one_peak, other_peak = receiver.lobe_delay(t, lobes(t, centre, 0.5e-9, one, other), centre)
+    assert lag == pytest.approx(0.5e-9, abs=5e-12)
+    assert one_peak == pytest.approx(one, rel=1e-3)
+    assert other_peak == pytest.approx(other, rel=1e-3)
+
+
+def test_lobe_delay_refuses_a_run_without_the_pulse():
+    t = np.arange(0, 300e-9, 1e-9)
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.lobe_delay(t, np.zeros_like(t), 308e-9)
+    t = np.arange(300e-9, 400e-9, 5e-12)
+    with pytest.raises(receiver.spice.SimulationError):
+        receiver.lobe_delay(t, -np.abs(lobes(t, 308e-9, 0.5e-9, 0.14, 0.11)), 308e-9)
+
+
+def test_stepped_select_drives_each_pin_through_a_kit_buffer():
+    text = receiver.stepped_select([0, 1], 100e-9, 0.66e-9)
+    for bit in range(4):
+        assert f"vsel{bit} sel{bit}_reg 0 pwl(" in text
+        assert f"xseldrv{bit} sel{bit} sel{bit}_reg vdd 0 sg13g2_buf_1" in text
+
+
+def test_controller_drives_each_pin_through_a_kit_buffer(monkeypatch):
+    monkeypatch.setattr(receiver, "clock_to_output", lambda setting: 0.66e-9)
+    text = receiver.controller(None, 100e-9)
+    assert "[locked sel3_reg sel2_reg sel1_reg sel0_reg]" in text
+    assert "delay=6.6000e-10" in text
+    for bit in range(4):
+        assert f"xseldrv{bit} sel{bit} sel{bit}_reg vdd 0 sg13g2_buf_1" in text
+
+
+def test_transient_is_accurate_unless_told_otherwise():
+    assert ".option trtol=1\n" in receiver.transient(1e-6, ["v(q)"], "run.txt")
+    assert ".option trtol=7\n" in receiver.transient(1e-6, ["v(q)"], "run.txt", receiver.ALIGNED_TRTOL)
+    assert ".tran 0.5n 1.0000e-06 0 1n" in receiver.transient(1e-6, ["v(q)"], "run.txt")

@@ -23,6 +23,12 @@ def iverilog():
         pytest.fail("iverilog and vvp must be on PATH")
 
 
+@pytest.fixture
+def verilator():
+    if not shutil.which("verilator"):
+        pytest.fail("verilator must be on PATH")
+
+
 def test_known_output_of_the_controller_before_the_missing_pulse_fix():
     text = (CASES / "rtl_missing_pulse.log").read_text()
     assert rtl.count(text, "failures") == 5
@@ -45,7 +51,7 @@ def test_missing_or_garbled_failures_line_fails(text):
 
 
 def test_runs_default_to_the_tt_parameters():
-    commands = [command for _, command in rtl.runs(Path("bench.vvp"))]
+    commands = [command for _, command in rtl.runs(Path("acq_bench"))]
     assert rtl.PARAMETERS == rtl.ROOT / "model" / "params_tt.txt"
     assert all(f"+params={rtl.PARAMETERS}" in command for command in commands)
     assert rtl.arguments([]).params == rtl.PARAMETERS
@@ -54,7 +60,7 @@ def test_runs_default_to_the_tt_parameters():
 def test_runs_take_another_corners_parameters():
     chosen = Path("fast") / "parameters.txt"
     assert rtl.arguments(["--params", str(chosen)]).params == chosen
-    commands = [command for _, command in rtl.runs(Path("bench.vvp"), chosen)]
+    commands = [command for _, command in rtl.runs(Path("acq_bench"), chosen)]
     assert len(commands) == 1 + len(rtl.NOISE_SEEDS)
     assert all(f"+params={chosen}" in command for command in commands)
     assert not any(f"+params={rtl.PARAMETERS}" in command for command in commands)
@@ -66,7 +72,7 @@ def test_missing_parameter_file_fails(tmp_path, monkeypatch, capsys):
     assert "no parameter file" in capsys.readouterr().err
 
 
-def test_parameter_file_without_its_values_fails(iverilog, tmp_path, monkeypatch):
+def test_parameter_file_without_its_values_fails(verilator, tmp_path, monkeypatch):
     print("running the bench on a parameter file that lacks every value but one")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     garbled = tmp_path / "parameters.txt"
@@ -95,9 +101,9 @@ def test_simulator_time_out_fails():
         rtl.simulate([sys.executable, "-c", "import time; time.sleep(10)"], timeout=0.5)
 
 
-def test_compile_error_fails(iverilog, tmp_path):
-    with pytest.raises(rtl.BenchError, match="iverilog failed"):
-        rtl.compile_bench([CASES / "acq_garbled.sv", rtl.MODEL, rtl.BENCH], tmp_path / "bench.vvp")
+def test_compile_error_fails(verilator, tmp_path):
+    with pytest.raises(rtl.BenchError, match="verilator failed"):
+        rtl.compile_bench([CASES / "acq_garbled.sv", rtl.MODEL, rtl.BENCH], tmp_path)
 
 
 def test_reset_test_passes_the_controller(iverilog, tmp_path):
@@ -117,3 +123,8 @@ def test_commands_exit_non_zero_on_a_compile_error(iverilog, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert rtl.main() == 1
     assert reset.main() == 1
+
+
+def test_reset_compile_error_fails(iverilog, tmp_path):
+    with pytest.raises(rtl.BenchError, match="iverilog failed"):
+        rtl.compile_icarus([CASES / "acq_garbled.sv"], tmp_path / "reset.vvp")

@@ -88,8 +88,15 @@ def stepped_select(taps, tbit, hold):
             points.append((change, points[-1][1]))
             points.append((change + 100e-12, (taps[index] >> bit) & 1))
         pairs = " ".join(f"{t:.4e} {{{level}*vdd}}" for t, level in points)
-        lines.append(f"vsel{bit} sel{bit} 0 pwl({pairs})")
-    return "\n".join(lines) + "\n"
+        lines.append(f"vsel{bit} sel{bit}_reg 0 pwl({pairs})")
+    return "\n".join(lines) + "\n" + select_drivers()
+
+
+def select_drivers(source="sel{bit}_reg"):
+    """A kit buffer from each register output to its select pin, standing for the register's output
+    stage: the pins see a gate's drive and edges, not an ideal source. It adds its own delay, about
+    40 ps, after the flow's clock-to-output."""
+    return "".join(f"xseldrv{bit} sel{bit} {source.format(bit=bit)} vdd 0 sg13g2_buf_1\n" for bit in range(4))
 
 
 def clock_to_output(setting, path=FLOW_TIMING):
@@ -118,16 +125,28 @@ aadc [q rst_n clkb] [d_rx d_rst d_clk] acq_in
 .model acq_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 aacq [d_rx d_rst d_clk] [d_locked d_tap3 d_tap2 d_tap1 d_tap0] null acq_model
 .model acq_model d_cosim simulation="{spice.COSIM}" delay={delay:.4e}
-adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3 sel2 sel1 sel0] acq_out
+adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3_reg sel2_reg sel1_reg sel0_reg] acq_out
 .model acq_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
-"""
+""" + select_drivers()
 
 
-def transient(tstop, vectors, data_file):
-    """A transient with TMAX of 1 ns that writes the named vectors (node shunts come with frontend.inc)."""
+# Truncation tolerance of the whole-receiver runs. Against a 20 ps step limit, the kit default of 7
+# moved the integrator output at misaligned taps by up to 6 mV and the template at tap 8 by 36 ps,
+# as the starved line's edges are loosely controlled; 1 kept them within 0.7 mV, at about twice
+# the time points (doc/failures.rst, template timing of the whole-receiver runs). At the aligned
+# tap, 7 moved the integrator output by 0.5 mV of 58 mV, so the benches judged there alone (prbs,
+# power) run at 7, their alignment run included.
+ACCURATE_TRTOL = 1
+ALIGNED_TRTOL = 7
+
+
+def transient(tstop, vectors, data_file, trtol=ACCURATE_TRTOL):
+    """A transient with TMAX of 1 ns and the given truncation tolerance that writes the named vectors
+    (node shunts come with frontend.inc). ALIGNED_TRTOL serves only runs judged at the aligned tap."""
     saves = " ".join(vectors)
     return f"""
 .save {saves}
+.option trtol={trtol}
 .tran 0.5n {tstop:.4e} 0 1n
 .control
 run
@@ -138,43 +157,54 @@ wrdata {data_file} {saves}
 """
 
 
-def template_centre(setting, tap=ALIGNED_TAP, bits=3):
-    """Centre of the template at a tap, from the start of its bit (first short run)."""
-    body = frame(stimulus.differential_sources([0] * bits, BIT_PERIOD, 10e-9), BIT_PERIOD, bits)
-    body += fixed_select(tap) + transient(bits * BIT_PERIOD, ["v(clk)", TMPL], "centre.txt")
-    _, seconds = spice.run(setting, "centre", spice.deck(setting, "template centre", body))
-    data = read_wrdata(setting.folder / "centre.txt", ["time", TMPL])
-    start = (bits - 1) * BIT_PERIOD
-    rises = crossings(data["time"], data[TMPL], setting.vdd / 2, +1)
-    falls = crossings(data["time"], data[TMPL], setting.vdd / 2, -1)
+# The alignment run: three quiet bits, the template measured in the last of them, then a pulse
+# placed at a known time in the fourth, whose lobe delay through the LNA is measured
+ALIGN_BITS = 4
+PLACED = 8e-9
+
+
+def template_centre(t, tmpl, vdd, start):
+    """Centre and width of the first template after start, from its crossings of vdd/2."""
+    rises = crossings(t, tmpl, vdd / 2, +1)
+    falls = crossings(t, tmpl, vdd / 2, -1)
     rise = rises[rises > start]
     fall = falls[falls > start]
     if not len(rise) or not len(fall) or fall[0] <= rise[0]:
-        raise spice.SimulationError("no template in the last bit of the centre run")
-    return (rise[0] + fall[0]) / 2 - start, fall[0] - rise[0], seconds
+        raise spice.SimulationError(f"no template after {start * 1e9:.1f} ns in the alignment run")
+    return (rise[0] + fall[0]) / 2, fall[0] - rise[0]
 
 
-def lobe_delay(setting, bits=3, placed=8e-9):
-    """Delay from a source pulse's centre to the one-lobe peak at the LNA outputs (second short run)."""
-    pattern = [0] * (bits - 1) + [1]
-    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, placed), BIT_PERIOD, bits)
-    body += fixed_select(ALIGNED_TAP) + transient(bits * BIT_PERIOD, [LNAP, LNAN], "lobe.txt")
-    _, seconds = spice.run(setting, "lobe", spice.deck(setting, "lobe delay", body))
-    data = read_wrdata(setting.folder / "lobe.txt", ["time", LNAP, LNAN])
-    start = (bits - 1) * BIT_PERIOD + placed
-    window = (data["time"] > start - 1e-9) & (data["time"] < start + 4e-9)
-    difference = ONE_LOBE * (data[LNAP] - data[LNAN])[window]
-    peak = data["time"][window][np.argmax(difference)]
-    other = -ONE_LOBE * (data[LNAP] - data[LNAN])[window]
-    return peak - start, difference.max(), other.max(), seconds
+def lobe_delay(t, difference, centre):
+    """Delay from a pulse centred at centre to the peak of difference (the one lobe, by the sign chain),
+    within 1 ns before to 4 ns after; with the one lobe's peak and the other lobe's."""
+    window = (t > centre - 1e-9) & (t < centre + 4e-9)
+    if np.count_nonzero(window) < 3:
+        raise spice.SimulationError(f"no samples around the pulse at {centre * 1e9:.1f} ns")
+    part = np.asarray(difference)[window]
+    if part.max() <= 0:
+        raise spice.SimulationError(f"no positive lobe after the pulse at {centre * 1e9:.1f} ns")
+    return t[window][np.argmax(part)] - centre, part.max(), -part.min()
 
 
-def bench_delay(setting):
-    """Pulse centre in its bit that puts the one lobe at the centre of tap 8's template."""
-    centre, width, first = template_centre(setting)
-    lag, one_peak, other_peak, second = lobe_delay(setting)
+def bench_delay(setting, trtol=ACCURATE_TRTOL):
+    """Pulse centre in its bit that puts the one lobe at the centre of tap 8's template, from one run at
+    the truncation tolerance of the bench's own runs, so that the pulse sits where those runs put
+    the template."""
+    pattern = [0] * (ALIGN_BITS - 1) + [1]
+    vectors = ["v(clk)", TMPL, LNAP, LNAN]
+    body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, PLACED), BIT_PERIOD, ALIGN_BITS)
+    body += fixed_select(ALIGNED_TAP) + transient(ALIGN_BITS * BIT_PERIOD, vectors, "align.txt", trtol)
+    _, seconds = spice.run(setting, "align", spice.deck(setting, "alignment", body))
+    data = read_wrdata(setting.folder / "align.txt", ["time"] + vectors)
+    quiet = (ALIGN_BITS - 2) * BIT_PERIOD
+    pulsed = (ALIGN_BITS - 1) * BIT_PERIOD
+    centre, width = template_centre(data["time"], data[TMPL], setting.vdd, quiet)
+    if centre + width / 2 > pulsed:
+        raise spice.SimulationError("the template of the quiet bit runs into the pulsed bit")
+    lag, one_peak, other_peak = lobe_delay(data["time"], ONE_LOBE * (data[LNAP] - data[LNAN]), pulsed + PLACED)
+    centre -= quiet
     delay = centre - lag
     print(f"template centre {centre * 1e9:.3f} ns, width {width * 1e9:.3f} ns, lobe lag {lag * 1e9:.3f} ns, "
           f"one lobe {one_peak * 1e3:.1f} mV against {other_peak * 1e3:.1f} mV", flush=True)
     return {"delay": delay, "centre": centre, "width": width, "lag": lag, "one_peak": one_peak,
-            "other_peak": other_peak, "seconds": first + second}
+            "other_peak": other_peak, "seconds": seconds}

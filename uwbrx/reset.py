@@ -12,7 +12,7 @@ TIMEOUT_S = 120
 def unknowns(controller, folder, timeout=TIMEOUT_S):
     """Output bits left X or Z over the test's checks, from one controller source."""
     binary = folder / "acq_reset.vvp"
-    rtl.compile_bench([controller, BENCH], binary)
+    rtl.compile_icarus([controller, BENCH], binary)
     text = rtl.simulate(["vvp", "-n", str(binary)], timeout)
     for line in text.splitlines():
         if not rtl.FIGURE.match(line):

@@ -15,8 +15,12 @@ BENCH = ROOT / "benches" / "logic" / "acq_bench.sv"
 PARAMETERS = ROOT / "model" / "params_tt.txt"
 NOISE_SEEDS = [1, 2]
 
-# The noiseless run takes about 1.5 min and each noise run about 1 min on one free core
+# Verilator builds the bench in about 35 s without optimisation, and the three runs then take about
+# 1 s each on one core (Icarus took about 300 s for the same runs, with the same printout)
 TIMEOUT_S = 480
+TOP = "acq_bench"
+WARNINGS = ["-Wno-WIDTHEXPAND", "-Wno-ZERODLY", "-Wno-TIMESCALEMOD"]
+UNOPTIMISED = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 
@@ -25,17 +29,32 @@ class BenchError(Exception):
     """A run that cannot give its figure."""
 
 
-def compile_bench(sources, binary):
-    """Icarus binary of the sources, or BenchError with the compiler's messages."""
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources]
+def run_compiler(command, binary):
+    """Run a compiler that must leave binary, or raise BenchError with its messages."""
+    name = Path(command[0]).name
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"iverilog took over {TIMEOUT_S} s") from None
+        raise BenchError(f"{name} took over {TIMEOUT_S} s") from None
     except OSError as error:
-        raise BenchError(f"iverilog cannot run: {error}") from None
+        raise BenchError(f"{name} cannot run: {error}") from None
     if done.returncode != 0 or not Path(binary).is_file():
-        raise BenchError(f"iverilog failed with exit {done.returncode}:\n{done.stdout}{done.stderr}")
+        raise BenchError(f"{name} failed with exit {done.returncode}:\n{done.stdout[-3000:]}{done.stderr[-3000:]}")
+    return binary
+
+
+def compile_icarus(sources, binary):
+    """Icarus binary of the sources (the reset test's simulator)."""
+    return run_compiler(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources], binary)
+
+
+def compile_bench(sources, folder):
+    """Verilator binary of the sources, built in folder."""
+    objects = Path(folder) / "verilator"
+    command = (["verilator", "--binary", "--timing", "--build-jobs", "1"] + WARNINGS
+               + ["-MAKEFLAGS", UNOPTIMISED, "--top-module", TOP, "-Mdir", str(objects), "-o", TOP]
+               + [str(source) for source in sources])
+    return run_compiler(command, objects / TOP)
 
 
 def simulate(command, timeout=TIMEOUT_S):
@@ -67,7 +86,7 @@ def count(text, name):
 
 def runs(binary, parameters=PARAMETERS):
     """Label and command of each run: noiseless, then the noise estimate at fixed seeds."""
-    base = ["vvp", "-n", str(binary), f"+params={parameters}"]
+    base = [str(binary), f"+params={parameters}"]
     found = [("noiseless", base)]
     found += [(f"noise seed {seed}", base + ["+noise=1", f"+seed={seed}"]) for seed in NOISE_SEEDS]
     return found
@@ -110,13 +129,12 @@ def main(argv=None):
     options = arguments([] if argv is None else argv)
     with tempfile.TemporaryDirectory(prefix="rtl_") as scratch:
         folder = work_folder(scratch)
-        binary = folder / "acq_bench.vvp"
         parameters = options.params.resolve()
         try:
             if not parameters.is_file():
                 raise BenchError(f"no parameter file {parameters}")
             print(f"compiling {BENCH.name} with the controller and the model in {folder}", flush=True)
-            compile_bench([CONTROLLER, MODEL, BENCH], binary)
+            binary = compile_bench([CONTROLLER, MODEL, BENCH], folder)
             print(f"model parameters from {parameters}", flush=True)
             cases, failures = collect(runs(binary, parameters))
         except BenchError as error:

@@ -29,7 +29,7 @@ and `signoff run` on `signoff/core.toml` and `signoff/uwb_rx.toml`, and both ver
 and the latch `latch` are drawn and extracted (capacitance only), and every bench that uses them
 simulated the extracted netlist ("extracted core"); the LNA, its bias, the delay line, the template
 generator and the sequencer are schematics with estimated wire loads. The controller runs in
-Verilator through d_cosim where it takes part, and in Icarus around the model in its own bench.
+Verilator through d_cosim where it takes part, and in Verilator around the model in its own bench.
 Later commits change only the documents and the texts of `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench | view | status |
@@ -44,7 +44,7 @@ Later commits change only the documents and the texts of `signoff/pending`.
 | `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.72 mV | | | `offset` | extracted core | met |
 | `power_1mbps` | 120 uW or less, tt | 50.06 uW | | | `power` | extracted core | met |
 | `model_agreement` | 15 % or less | 6.85 % | 8.72 % | 11.62 % | `model` | model against extracted core | met |
-| `logic_bench` | 0 failures | 0 of 116 cases | | | `rtl` | model and RTL, Icarus | met |
+| `logic_bench` | 0 failures | 0 of 116 cases | | | `rtl` | model and RTL, Verilator | met |
 | `logic_reset` | 0 unknown outputs | 0 | | | `reset` | RTL, Icarus | met |
 | `flow_route` | 0 violations | 0 | | | `flow` | routed controller | met |
 | `flow_setup` | 0 ns or more, slow and fast | 32.32 ns | | | `flow` | routed controller | met |
@@ -164,27 +164,35 @@ top cell buffers `sel0` to `sel3` with kit cells on the receiver's own supply.
 
 ## Benches
 
-Whole-receiver benches are Python command benches, because each first sets the bench delay from two
-short runs at its corner (the template centre of tap 8, then the lag of the LNA's one lobe), so that
-the one lobe peaks at the centre of tap 8's template. The first bit holds `en` high for 94 ns, past
-the slowest cold wake-up of the LNA bias, and the controller is held in reset for two bits.
+Whole-receiver benches are Python command benches, because each first sets the bench delay from a
+short run at its corner (the template centre of tap 8 in a quiet bit, then the lag of the LNA's one
+lobe behind a pulse in the next), so that the one lobe peaks at the centre of tap 8's template. The
+first bit holds `en` high for 94 ns, past the slowest cold wake-up of the LNA bias, and the
+controller is held in reset for two bits. The EMF sources are behavioural sources of time (the
+exact monocycle of the nearest pulse centre, times a 0/1 bit pattern), so the pulse sets no
+breakpoints. Runs judged on timing or on misaligned taps (`link`, `model`, `sequencing` and every
+alignment run but those of `prbs` and `power`) use a truncation tolerance `trtol` of 1, which the
+integrator output at every tap follows within 0.7 mV of a 20 ps step limit; `prbs` and `power`,
+judged at the aligned tap, use the kit default of 7 for their alignment and their run
+(`doc/failures.rst`, template timing of the whole-receiver runs). The select pins are driven through
+kit buffers that stand for the controller's output stage.
 
 | bench | what it runs | figures |
 |---|---|---|
 | `link` | reset, 32 preamble ones, 16 PRBS payload bits at 10 Mb/s, controller in the loop | `lock_pulses`, `tap_error`, `first_tap`, `last_tap`, `locked_tap`, `payload_correct`, `cpu_s` |
 | `prbs` | 64 PRBS bits at tap 8 | `bits_correct`, `one_level_mv`, `zero_level_mv`, `cpu_s` |
 | `model` | block runs for the model's parameters, then the same pulses at taps 5 to 11 on the model and the whole receiver | `error_pct`, every parameter, `conversion_v_per_vs`, `cm_drop_mv` |
-| `rtl` | `acq` in Icarus around the model, 116 cases | `failures` |
+| `rtl` | `acq` in Verilator around the model, 116 cases (each case line the same as in an Icarus run of the bench, compared once) | `failures` |
 | `reset` | `acq` in Icarus, every input known, reset asserted and released | `unknowns` |
 | `flow` | reads the flow's reports in `build/flow` | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, clock-to-output |
 | `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
 | `off` | `en` low with `clk` high after a launched edge, then with `clk` low | `ratio_pct` (the larger of the two against the LNA's on current) |
-| `offset` | integrator and latch, trip found by bisection, 30 seeds | `offset_mv` |
+| `offset` | integrator and latch, trip found by 8 halvings and taken as the mean integrator output of the two runs that bracket it, 30 seeds | `offset_mv` |
 | `mixint` | bias, LNA, correlator and latch after a 1 us off time | `rate_mv_ns` (tap 0), `rate_settled_mv_ns`, `gate_step_abs_mv`, `cm_drop_mv` |
 | `startup` | the bias after 1 us and 10 us supply ramps and with `en` toggling | `failed_starts`, start times |
 | `sequencing` | taps 0, 8 and 15, three bits each | `early_lclk` |
 | `lna_ac` | LNA loaded by `mixint`, source network | `gain_min_db`, headroom of input and cascode devices |
-| `lna_settle` | third enable after a 1 us off time | `gain_error_db`, `wake_cold_ns`, `gate_step_mv` |
+| `lna_settle` | third enable after a 1 us off time; the integrator is held in precharge, so no latch loads it | `gain_error_db`, `wake_cold_ns`, `gate_step_mv` |
 | `taps` | delay line, all 16 taps | `delay_ps`, `tap0_ps`, `clear_ps` |
 | `latch`, `tmplgen`, `seq_check`, `dline_hold` | block checks | trip point, kick, decision time, template width, strobe order, held line nodes |
 | `latch_contrib` (outside CI) | each latch device's VT shifted by its mismatch sigma | offset contributor table (`make contrib`) |
