@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists cosim layout flow layout-plots test signoff check tested signoff-core signoff-receiver link plots clean crossed mismatch contrib model-params ber ranging
+.PHONY: all setup netlists cosim layout flow layout-plots test signoff check tested signoff-core signoff-receiver link plots clean crossed mismatch contrib model-params ber ranging datasheet-tables accurate
 all: netlists cosim
 
 # Python packages the benches and tests import
@@ -92,11 +92,12 @@ signoff-receiver: netlists cosim layout flow
 	@echo "== signoff run signoff/uwb_rx.toml"
 	signoff run signoff/uwb_rx.toml -j $$(nproc)
 
-# Everything CI runs. The flow (two cores) runs beside the builds, the tests and the core's
-# sign-off, which needs no flow; the receiver's sign-off follows, as its benches read the flow.
+# Everything CI runs. The flow runs beside the builds and the tests, and the two sign-offs run
+# side by side, because the receiver's long runs leave cores idle at their end. (With the core's
+# sign-off beside the flow instead, the flow took 266 s against 196 s in a CI run.)
 check: setup
-	@status=0; $(MAKE) -j4 -k -Oline flow tested signoff-core || status=1; \
-	$(MAKE) -k signoff-receiver || status=1; \
+	@status=0; $(MAKE) -j4 -k flow tested || status=1; \
+	$(MAKE) -j2 -k -Oline signoff-core signoff-receiver || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the link at tt, from reset to the decoded payload
@@ -121,10 +122,23 @@ mismatch: netlists cosim
 	python3 -m uwbrx.tables build/mismatch/spec/values.csv --out build/mismatch/table.rst \
 	  --source "make mismatch (signoff sim mismatch/uwb_rx_mismatch.toml)" --into doc/datasheet.rst --marker mismatch
 
+# The link and the model bench at a truncation tolerance of 1, outside CI
+accurate: netlists cosim layout flow
+	set -o pipefail; signoff sim accurate/uwb_rx_accurate.toml link_accurate model_accurate --corner tt,slow,fast -j $(JOBS) --out build/accurate | tee build/accurate.log
+
 # Model parameters at tt for the controller bench and the long records, from the model bench's block runs
 model-params: netlists layout
 	signoff sim signoff/uwb_rx.toml model --corner tt --out build/model_tt
 	cp build/model_tt/spec/model/tt/parameters.txt model/params_tt.txt
+
+# Datasheet tables from the last sign-off run in build/signoff (the CI run): the performance table
+# and the model's parameters and agreement. RUN names that run, as in RUN="CI on a clean clone of abc1234".
+datasheet-tables:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet-tables RUN=..."; exit 1; }
+	{ cat build/signoff/uwb_rx/spec/values.csv; tail -n +2 build/signoff/core/spec/values.csv; } > build/signoff/values.csv
+	python3 -m uwbrx.tables build/signoff/values.csv --out build/signoff/table.rst \
+	  --source "$(RUN) (signoff run signoff/uwb_rx.toml and signoff/core.toml)" --into doc/datasheet.rst --marker signoff
+	python3 -m uwbrx.model_tables build/signoff/uwb_rx/spec --into doc/datasheet.rst --source "$(RUN)"
 
 # Offset contributors of the latch schematic at tt
 contrib: netlists

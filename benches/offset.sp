@@ -45,16 +45,17 @@ let threshold = tran.half
 
 * Bisect the input for the latch's trip. The input reaches the integrator output at about
 * one eighth, so -0.15 to 0.45 V covers about -19 to 56 mV there (the nominal trip, 17 mV,
-* plus seven sigmas of the drawn core either way), and 8 halvings leave 2.3 mV at the input,
-* 0.3 mV at the output. A 20 ps step limit moved the nominal trip by 0.02 mV against 10 ps.
-* Each run also keeps the integrator output at the decision instant, so the trip is the mean
-* of the outputs of the two runs that bracket it, with no run of its own.
+* plus seven sigmas of the drawn core either way), and 7 halvings leave 4.7 mV at the input,
+* 0.6 mV at the output, whose quantisation adds 0.17 mV rms to a sigma near 5 mV. A 20 ps step
+* limit moved the nominal trip by 0.02 mV against 10 ps. Each run also keeps the integrator
+* output at the decision instant, so the trip is the mean of the outputs of the two runs that
+* bracket it, with no run of its own.
 let lo = -0.15
 let hi = 0.45
 let out_lo = 0
 let out_hi = 0
 let step = 0
-while step < 8
+while step < 7
   setplot const
   let mid = (lo + hi) / 2
   alterparam amp = $&mid

@@ -1101,9 +1101,10 @@ its default 7 to 1 for the whole circuit, while ``prbs``, the ``model``
 comparison and the alignment runs, which have no XSPICE device, ran at 7. Found
 while cutting the CI time: ``set xtrtol=7`` halved the ``link`` run and kept its
 lock at tt, so the same comparison run of the ``model`` bench (taps 8, 5, 6, 7,
-9, 10, 11 and 8 without a pulse, tt, schematic with the extracted core) was run
-at other settings and against a 20 ps step limit (integrator output at each
-decision, mV):
+9, 10, 11 and 8 without a pulse, tt, schematic with the extracted core, with
+the behavioural pulse sources of the entry after next except in the last line)
+was run at other settings and against a 20 ps step limit (integrator output at
+each decision, mV):
 
 .. list-table::
    :header-rows: 1
@@ -1171,7 +1172,7 @@ decision, mV):
      - 51.35
      - 37.42
      - 18.87
-   * - PWL monocycle, trtol 7 (the old stimulus)
+   * - PWL monocycle (the bench's source), trtol 7
      - 4,609
      - 57.16
      - 10.71
@@ -1189,28 +1190,42 @@ trtol 1. The starved stages of the line switch slowly on small nodes, whose
 truncation error trtol 7 leaves loose, and the error adds up along the line;
 the ``taps`` bench shows the same (tap 0 moves by 15 ps between 10 and 50 ps
 step limits). ``method=trap`` at trtol 7 rang (tap 11 at -8.0 mV) and an
-absolute tolerance of 1e-13 A changed nothing. Fix: every whole-receiver run
-that is judged on timing or on misaligned taps runs at trtol 1 (``link``, the
-alignment run, the ``model`` comparison and timing runs, ``sequencing``);
-``prbs`` and ``power`` keep 7, as they are judged at the aligned tap, and
-take their bench delay from an alignment run at 7 as well: aligned at trtol 1
-(7.9245 ns) and run at 7, ``prbs`` at tt read a one-level of 49.54 mV (mean
-50.79 mV), against 51.89 mV (mean 52.86 mV) with both at 7 (7.9776 ns), since
-each setting puts the template at its own place. The ``model_agreement``
-figures of earlier runs were taken against a trtol-7 transistor run.
+absolute tolerance of 1e-13 A changed nothing.
 
-Pulse source with a breakpoint every 50 ps
-------------------------------------------
+Tried first: every run judged on timing or on misaligned taps at trtol 1
+(``link``, the alignment runs, the ``model`` comparison and timing runs,
+``sequencing``), ``prbs`` and ``power`` at 7. The CI run of 30d6233 ran that
+way (with the behavioural pulse sources of the next entry): ``link`` locked
+after 16 pulses at every corner, at taps 8, 8 and 7 (tap error 0, 0 and 1 at
+tt, slow and fast), ``model_agreement`` read 7.14, 6.02 and 5.16 %, and
+``sequencing`` found no early strobe at tt and slow; but ``link`` took 1246 to
+1345 CPU seconds, ``model`` 374 to 429 and ``sequencing`` 218 to 254, and the
+whole run 2196 s. Adopted instead: every whole-receiver run at 7, the link's
+too (``set xtrtol=7``), each bench taking its bench delay from an alignment run
+at its own tolerance, so that the pulse sits where that bench's runs put the
+template, and the lobe's peak placed by a parabola through the highest sample
+and its neighbours (at 7 the steps near the peak are 40 to 80 ps, and two
+alignment runs at 7 had put the lag at 0.485 and 0.526 ns). ``make accurate``
+repeats ``link`` and ``model`` at 1 outside CI, and the figures above are the
+record of such a run. The ``model_agreement`` figures of the runs before
+30d6233 were taken with the model's timing and the comparison run both at 7.
 
-The monocycle was a PWL source with a corner every 50 ps and both ends pinned
+Pulse source without breakpoints, dropped
+-----------------------------------------
+
+The monocycle is a PWL source with a corner every 50 ps and both ends pinned
 to zero at 2.5 sigma. Every corner is a breakpoint, after which ngspice cuts
-the step to a tenth of the gap, so each pulse cost about 100 time points, and
-the pinned ends took some of the pulse away: 57.16 mV at the aligned tap
-against 58.09 mV from the exact monocycle (20 ps step limit, table above). The
-sources are now behavioural sources of time, the monocycle of the nearest
-pulse centre times a 0/1 pattern that changes half a bit away from the
-pulses; they set no breakpoint, and in a six-bit ``link`` deck at trtol 7 they
-cut the time points from 2611 to 1931.
+the step to a tenth of the gap, so each pulse costs about 100 time points, and
+the pinned ends take some of the pulse away: 57.16 mV at the aligned tap
+against 58.09 mV from the exact monocycle (20 ps step limit, table above).
+Behavioural sources of time (the monocycle of the nearest pulse centre times a
+0/1 pattern that changes half a bit away from the pulses) set no breakpoint
+and cut a six-bit ``link`` deck at trtol 7 from 2611 to 1931 time points. In
+the CI run of 30d6233, ``prbs`` at fast stopped with a time step too small at
+5.50906 us, 9.06 ns into bit 55, while the latch regenerated (``lclk`` high,
+both integrator nodes falling through 1.04 V); the same deck stopped at the
+same instant with ``itl4=40``, and with the PWL sources it ran to the end. The
+PWL sources are back; the failure was not traced further.
 
 Continuous integration over its half hour
 -----------------------------------------

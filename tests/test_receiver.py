@@ -156,7 +156,35 @@ def test_controller_drives_each_pin_through_a_kit_buffer(monkeypatch):
         assert f"xseldrv{bit} sel{bit} sel{bit}_reg vdd 0 sg13g2_buf_1" in text
 
 
-def test_transient_is_accurate_unless_told_otherwise():
-    assert ".option trtol=1\n" in receiver.transient(1e-6, ["v(q)"], "run.txt")
-    assert ".option trtol=7\n" in receiver.transient(1e-6, ["v(q)"], "run.txt", receiver.ALIGNED_TRTOL)
-    assert ".tran 0.5n 1.0000e-06 0 1n" in receiver.transient(1e-6, ["v(q)"], "run.txt")
+def test_transient_keeps_its_tolerance_with_xspice_devices_too():
+    text = receiver.transient(1e-6, ["v(q)"], "run.txt")
+    assert ".option trtol=7\n" in text and "set xtrtol=7\nrun\n" in text
+    text = receiver.transient(1e-6, ["v(q)"], "run.txt", 1.0)
+    assert ".option trtol=1\n" in text and "set xtrtol=1\nrun\n" in text
+    assert ".tran 0.5n 1.0000e-06 0 1n" in text
+
+
+def test_tolerance_option():
+    assert receiver.tolerance_option("bench", []).trtol == receiver.TRTOL == 7
+    assert receiver.tolerance_option("bench", ["--trtol", "1"]).trtol == 1
+    with pytest.raises(SystemExit):
+        receiver.tolerance_option("bench", ["--trtol", "-1"])
+    with pytest.raises(SystemExit):
+        receiver.tolerance_option("bench", ["--trtol", "tight"])
+
+
+@pytest.mark.parametrize("offset", [0.0, 13e-12, 27e-12, 41e-12])
+def test_lobe_delay_does_not_follow_coarse_time_points(offset):
+    # uneven steps of 40 to 80 ps, as a run at the default truncation tolerance takes
+    steps = np.tile([40e-12, 80e-12, 60e-12], 2000)
+    t = 300e-9 + offset + np.cumsum(steps)
+    centre = 308e-9
+    lag, _, _ = receiver.lobe_delay(t, lobes(t, centre, 0.5e-9, 0.14, 0.11), centre)
+    assert lag == pytest.approx(0.5e-9, abs=4e-12)
+
+
+def test_peak_time_of_a_parabola_between_samples():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    assert receiver.peak_time(t, -(t - 1.7) ** 2) == pytest.approx(1.7)
+    assert receiver.peak_time(t, -(t - 3.2) ** 2) == pytest.approx(3.2)
+    assert receiver.peak_time(t, t) == 4.0

@@ -1,7 +1,6 @@
 # Stimulus tests
 
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -30,50 +29,36 @@ def test_prbs7_refuses_zero_seed():
         stimulus.prbs7(8, 0)
 
 
-def run_sources(tmp_path, bits, tbit, delay, vpp=stimulus.EMF_PP):
-    """The two EMF sources alone in ngspice, sampled every 10 ps."""
-    deck = ("* stimulus sources\n" + stimulus.differential_sources(bits, tbit, delay, vpp)
-            + f".tran 10p {len(bits) * tbit:.4e} 0 10p\n.control\nrun\nset wr_singlescale\n"
-            + "wrdata sources.txt v(emfp) v(emfn)\n.endc\n.end\n")
-    (tmp_path / "sources.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "sources.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    data = np.loadtxt(tmp_path / "sources.txt")
-    return data[:, 0], data[:, 1], data[:, 2]
-
-
-def test_sources_follow_monocycle_of_each_one(tmp_path):
-    bits, tbit, delay = [0, 1, 1, 0, 1], 100e-9, 20e-9
-    t, emfp, emfn = run_sources(tmp_path, bits, tbit, delay)
-    expected = sum(stimulus.monocycle(t - index * tbit - delay) / 2 for index, bit in enumerate(bits) if bit)
-    assert np.abs(emfp - expected).max() < 1e-6
-    assert np.allclose(emfn, -emfp, atol=1e-9)
-    # first lobe positive, a sigma before the centre of the second bit's pulse, and a swing of 30 mV
-    at = np.argmin(np.abs(t - (tbit + delay - stimulus.SIGMA)))
-    assert emfp[at] == pytest.approx(7.5e-3, rel=1e-3)
+def test_waveform_places_pulse_centre():
+    tbit, delay = 100e-9, 20e-9
+    t, v = stimulus.waveform([0, 1, 0], tbit, delay)
+    assert v[t < tbit].max() == 0.0
+    assert v[t > 2 * tbit].max() == 0.0
     inside = (t > tbit) & (t < 2 * tbit)
-    assert (emfp - emfn)[inside].max() - (emfp - emfn)[inside].min() == pytest.approx(30e-3, rel=1e-3)
-    # nothing in the zero bits
-    zeros = (t < tbit) | ((t > 3 * tbit) & (t < 4 * tbit))
-    assert np.abs(emfp[zeros]).max() < 1e-9
+    positive = t[inside][np.argmax(v[inside])]
+    negative = t[inside][np.argmin(v[inside])]
+    assert positive == pytest.approx(tbit + delay - stimulus.SIGMA, abs=20e-12)
+    assert negative == pytest.approx(tbit + delay + stimulus.SIGMA, abs=20e-12)
+    assert np.all(np.diff(t) > 0)
 
 
-def test_sources_scale_with_amplitude(tmp_path):
-    t, small, _ = run_sources(tmp_path, [1], 100e-9, 50e-9, vpp=10e-3)
-    assert small.max() == pytest.approx(2.5e-3, rel=1e-3)
-
-
-def test_sources_refuse_pulse_outside_bit():
+def test_waveform_refuses_pulse_outside_bit():
     with pytest.raises(ValueError):
-        stimulus.differential_sources([1], 100e-9, 0.5e-9)
+        stimulus.waveform([1], 100e-9, 0.5e-9)
     with pytest.raises(ValueError):
-        stimulus.differential_sources([1], 100e-9, 99.5e-9)
+        stimulus.waveform([1], 100e-9, 99.5e-9)
 
 
-def test_pattern_changes_only_between_pulses():
-    text = stimulus.pattern_source([0, 1, 1, 0], 100e-9, 20e-9)
-    numbers = [float(x) for x in re.findall(r"[-+]?\d+(?:\.\d+)?(?:e[-+]\d+)?", text.split("pwl(", 1)[1])]
-    times, levels = numbers[0::2], numbers[1::2]
-    assert levels == [0, 0, 1, 1, 0]
-    assert times[1] == pytest.approx(100e-9 + 20e-9 - 50e-9)
-    assert times[3] == pytest.approx(300e-9 + 20e-9 - 50e-9)
+def pwl_numbers(text):
+    return [float(x) for x in re.findall(r"[-+]?\d\.\d+e[-+]\d+", text.split("pwl(", 1)[1])]
+
+
+def test_differential_sources_are_opposite():
+    text = stimulus.differential_sources([1], 100e-9, 10e-9)
+    positive, negative = text.split("vemfn")
+    numbers_p, numbers_n = pwl_numbers(positive), pwl_numbers(negative)
+    assert len(numbers_p) == len(numbers_n) > 60
+    assert numbers_p[0::2] == numbers_n[0::2]
+    assert np.allclose(numbers_p[1::2], [-x for x in numbers_n[1::2]])
+    assert max(numbers_p[1::2]) == pytest.approx(7.5e-3, rel=0.01)
+    assert numbers_p[1::2].index(max(numbers_p[1::2])) < numbers_p[1::2].index(min(numbers_p[1::2]))

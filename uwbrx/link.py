@@ -9,9 +9,10 @@ PREAMBLE = 32
 PAYLOAD_BITS = 16
 
 
-def main():
+def main(argv=None):
+    options = receiver.tolerance_option("python3 -m uwbrx.link", argv)
     setting = spice.Setting()
-    aligned = receiver.bench_delay(setting)
+    aligned = receiver.bench_delay(setting, options.trtol)
     payload = stimulus.prbs7(PAYLOAD_BITS, stimulus.PAYLOAD_SEED)
     bits = [0] * receiver.RESET_BITS + [1] * PREAMBLE + payload
     tbit = receiver.BIT_PERIOD
@@ -19,7 +20,7 @@ def main():
     # Run the link with the controller in the loop
     vectors = ["v(clk)", "v(q)", "v(locked)", "v(sel0)", "v(sel1)", "v(sel2)", "v(sel3)"]
     body = receiver.frame(stimulus.differential_sources(bits, tbit, aligned["delay"]), tbit, len(bits))
-    body += receiver.controller(setting, tbit) + receiver.transient(len(bits) * tbit, vectors, "link.txt")
+    body += receiver.controller(setting, tbit) + receiver.transient(len(bits) * tbit, vectors, "link.txt", options.trtol)
     _, seconds = spice.run(setting, "link", spice.deck(setting, "link", body))
 
     # Sample each bit and score it
@@ -44,4 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

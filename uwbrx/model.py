@@ -334,7 +334,7 @@ def integrator(setting):
     return found, seconds
 
 
-def template_timing(setting):
+def template_timing(setting, trtol=receiver.TRTOL):
     """Template start against the rise of clk at taps 0 and 15, its width, the strobe after it,
     and the window in which the integrator discharges."""
     tbit = receiver.BIT_PERIOD
@@ -359,7 +359,7 @@ xline clk line_sel0 line_sel1 line_sel2 line_sel3 en tapout vdd 0 dline
 xtmpl tapout tmpl done vdd 0 tmplgen
 xseq clk done rstb lclk vdd 0 seq
 """
-    body += receiver.stepped_select(TIMING_TAPS, tbit, receiver.clock_to_output(setting)) + receiver.transient(bits * tbit, vectors, "timing.txt")
+    body += receiver.stepped_select(TIMING_TAPS, tbit, receiver.clock_to_output(setting)) + receiver.transient(bits * tbit, vectors, "timing.txt", trtol)
     _, seconds = spice.run(setting, "timing", spice.deck(setting, "template timing", body))
     data = read_wrdata(setting.folder / "timing.txt", ["time"] + vectors)
     half = setting.vdd / 2
@@ -506,14 +506,14 @@ def aligned_centre(folder, parameter_file, tap=receiver.ALIGNED_TAP):
     return fine[int(np.argmax(rows[:, 0]))]
 
 
-def transistor_levels(setting, taps, pulses, delay):
+def transistor_levels(setting, taps, pulses, delay, trtol=receiver.TRTOL):
     """Integrator difference at each strobe of a receiver run with stepped taps."""
     tbit = receiver.BIT_PERIOD
     bits = [0] * WARM_UP + list(pulses)
     select = receiver.stepped_select([taps[0]] * WARM_UP + list(taps), tbit, receiver.clock_to_output(setting))
     vectors = ["v(clk)", receiver.LCLK, receiver.INTP, receiver.INTN]
     body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), tbit, len(bits))
-    body += select + receiver.transient(len(bits) * tbit, vectors, "compare.txt")
+    body += select + receiver.transient(len(bits) * tbit, vectors, "compare.txt", trtol)
     _, seconds = spice.run(setting, "compare", spice.deck(setting, "model comparison run", body))
     data = read_wrdata(setting.folder / "compare.txt", ["time"] + vectors)
     levels = measure.decision_levels(data["time"], data[receiver.LCLK], data[receiver.INTP] - data[receiver.INTN],
@@ -521,7 +521,8 @@ def transistor_levels(setting, taps, pulses, delay):
     return levels[WARM_UP:], seconds
 
 
-def main():
+def main(argv=None):
+    options = receiver.tolerance_option("python3 -m uwbrx.model", argv)
     setting = spice.Setting()
     parameters, seconds = {}, 0.0
 
@@ -530,7 +531,7 @@ def main():
         found, spent = block(setting)
         parameters.update(found)
         seconds += spent
-    found, clock_edge, spent = template_timing(setting)
+    found, clock_edge, spent = template_timing(setting, options.trtol)
     parameters.update(found)
     seconds += spent
     parameters["gate_offset_v"] = gate_offset(parameters["window_rate_v_s"], parameters["discharge_scale_v_s"],
@@ -549,7 +550,7 @@ def main():
     # Same stimulus on the model and the transistors
     bits = [(tap, pulse, stimulus.EMF_PP, centre) for tap, pulse in zip(COMPARE_TAPS, COMPARE_PULSES)]
     model = run_model(setting.folder, parameter_file, bits, "compare")
-    transistor, spent = transistor_levels(setting, COMPARE_TAPS, COMPARE_PULSES, delay)
+    transistor, spent = transistor_levels(setting, COMPARE_TAPS, COMPARE_PULSES, delay, options.trtol)
     seconds += spent
     error = agreement(model[:, 0], transistor)
 
@@ -575,4 +576,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -19,15 +19,14 @@ def charge(t, current):
 
 def main():
     setting = spice.Setting()
-    aligned = receiver.bench_delay(setting, receiver.ALIGNED_TRTOL)
+    aligned = receiver.bench_delay(setting)
     bits = [0] * WARM_UP + [1, 0]
 
     # Run one bit and one zero bit after the warm-up
     vectors = list(SUPPLIES.values())
     body = receiver.frame(stimulus.differential_sources(bits, BIT_PERIOD, aligned["delay"]), BIT_PERIOD, len(bits), split=True)
     body += receiver.fixed_select(receiver.ALIGNED_TAP)
-    # Charge drawn with the pulse at the aligned tap
-    body += receiver.transient(len(bits) * BIT_PERIOD, vectors, "power.txt", receiver.ALIGNED_TRTOL)
+    body += receiver.transient(len(bits) * BIT_PERIOD, vectors, "power.txt")
     _, seconds = spice.run(setting, "power", spice.deck(setting, "power at 1 Mb/s", body))
     data = read_wrdata(setting.folder / "power.txt", ["time"] + vectors)
 

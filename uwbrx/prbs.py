@@ -16,8 +16,7 @@ def decision_run(setting, name, bits, select, delay):
     tbit = receiver.BIT_PERIOD
     vectors = ["v(clk)", "v(q)", receiver.LCLK, receiver.INTP, receiver.INTN]
     body = receiver.frame(stimulus.differential_sources(bits, tbit, delay), tbit, len(bits))
-    # Judged at the aligned tap only: decisions and the level of each one there
-    body += select + receiver.transient(len(bits) * tbit, vectors, f"{name}.txt", receiver.ALIGNED_TRTOL)
+    body += select + receiver.transient(len(bits) * tbit, vectors, f"{name}.txt")
     _, seconds = spice.run(setting, name, spice.deck(setting, name, body))
     data = read_wrdata(setting.folder / f"{name}.txt", ["time"] + vectors)
     _, at_fall = measure.bit_samples(data["time"], data["v(clk)"], {"v(q)": data["v(q)"]}, setting.vdd, len(bits))
@@ -28,7 +27,7 @@ def decision_run(setting, name, bits, select, delay):
 
 def main():
     setting = spice.Setting()
-    aligned = receiver.bench_delay(setting, receiver.ALIGNED_TRTOL)
+    aligned = receiver.bench_delay(setting)
     seconds = aligned["seconds"]
 
     # Decode the PRBS at the aligned tap

@@ -1,5 +1,7 @@
 # Whole-receiver decks and the bench delay
 
+import argparse
+
 import numpy as np
 
 from . import flow, spice, stimulus
@@ -130,25 +132,36 @@ adac [d_locked d_tap3 d_tap2 d_tap1 d_tap0] [locked sel3_reg sel2_reg sel1_reg s
 """ + select_drivers()
 
 
-# Truncation tolerance of the whole-receiver runs. Against a 20 ps step limit, the kit default of 7
-# moved the integrator output at misaligned taps by up to 6 mV and the template at tap 8 by 36 ps,
-# as the starved line's edges are loosely controlled; 1 kept them within 0.7 mV, at about twice
-# the time points (doc/failures.rst, template timing of the whole-receiver runs). At the aligned
-# tap, 7 moved the integrator output by 0.5 mV of 58 mV, so the benches judged there alone (prbs,
-# power) run at 7, their alignment run included.
-ACCURATE_TRTOL = 1
-ALIGNED_TRTOL = 7
+# Truncation tolerance of the whole-receiver runs: ngspice's default of 7 in every run, the link's
+# too, where the controller's XSPICE bridges would have ngspice lower it to 1 for the whole circuit
+# (xtrtol keeps it). Against a 20 ps step limit, 7 moves the template at tap 8 by 36 ps and the
+# integrator output at misaligned taps by up to 6 mV (0.5 mV at the aligned tap); 1 keeps every
+# tap within 0.7 mV but doubles the time points (a CI run with it took 37 minutes). Each bench aligns its
+# pulse with a run at its own tolerance, and make accurate repeats the link and the model bench at 1
+# (doc/failures.rst, template timing of the whole-receiver runs).
+TRTOL = 7
 
 
-def transient(tstop, vectors, data_file, trtol=ACCURATE_TRTOL):
-    """A transient with TMAX of 1 ns and the given truncation tolerance that writes the named vectors
-    (node shunts come with frontend.inc). ALIGNED_TRTOL serves only runs judged at the aligned tap."""
+def tolerance_option(program, argv):
+    """Options of a whole-receiver bench: --trtol, the truncation tolerance of its runs."""
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("--trtol", type=float, default=TRTOL, help=f"truncation tolerance of its runs (default {TRTOL})")
+    options = parser.parse_args([] if argv is None else argv)
+    if options.trtol <= 0:
+        parser.error("--trtol must be positive")
+    return options
+
+
+def transient(tstop, vectors, data_file, trtol=TRTOL):
+    """A transient with TMAX of 1 ns and truncation tolerance trtol, XSPICE devices or not, that writes
+    the named vectors (node shunts come with frontend.inc)."""
     saves = " ".join(vectors)
     return f"""
 .save {saves}
-.option trtol={trtol}
+.option trtol={trtol:g}
 .tran 0.5n {tstop:.4e} 0 1n
 .control
+set xtrtol={trtol:g}
 run
 set wr_singlescale
 set wr_vecnames
@@ -174,6 +187,22 @@ def template_centre(t, tmpl, vdd, start):
     return (rise[0] + fall[0]) / 2, fall[0] - rise[0]
 
 
+def peak_time(t, y):
+    """Time of the largest sample of y, refined by the parabola through it and its two neighbours,
+    so that the run's own time points do not set it."""
+    index = int(np.argmax(y))
+    if index == 0 or index == len(y) - 1:
+        return t[index]
+    x0, x2 = t[index - 1] - t[index], t[index + 1] - t[index]
+    d0, d2 = y[index - 1] - y[index], y[index + 1] - y[index]
+    det = x0 * x2 * (x0 - x2)
+    a = (d0 * x2 - d2 * x0) / det
+    b = (d2 * x0 * x0 - d0 * x2 * x2) / det
+    if a >= 0:
+        return t[index]
+    return t[index] + min(max(-b / (2 * a), x0), x2)
+
+
 def lobe_delay(t, difference, centre):
     """Delay from a pulse centred at centre to the peak of difference (the one lobe, by the sign chain),
     within 1 ns before to 4 ns after; with the one lobe's peak and the other lobe's."""
@@ -183,10 +212,10 @@ def lobe_delay(t, difference, centre):
     part = np.asarray(difference)[window]
     if part.max() <= 0:
         raise spice.SimulationError(f"no positive lobe after the pulse at {centre * 1e9:.1f} ns")
-    return t[window][np.argmax(part)] - centre, part.max(), -part.min()
+    return peak_time(t[window], part) - centre, part.max(), -part.min()
 
 
-def bench_delay(setting, trtol=ACCURATE_TRTOL):
+def bench_delay(setting, trtol=TRTOL):
     """Pulse centre in its bit that puts the one lobe at the centre of tap 8's template, from one run at
     the truncation tolerance of the bench's own runs, so that the pulse sits where those runs put
     the template."""

@@ -5,6 +5,7 @@ import numpy as np
 SIGMA = 0.40e-9
 EMF_PP = 30e-3
 HALF_SPAN = 2.5 * SIGMA
+STEP = 50e-12
 
 # PRBS seeds, named for what they drive
 PRBS_SEED = 0b1011001
@@ -30,36 +31,36 @@ def prbs7(count, seed):
     return bits
 
 
-def check_delay(bit_period, delay):
-    """A pulse centred at delay must lie whole inside its bit."""
+def waveform(bits, bit_period, delay, vpp=EMF_PP, step=STEP):
+    """Time and EMF points of one pulse for each one, centred at delay into its bit."""
     if delay < HALF_SPAN or delay + HALF_SPAN > bit_period:
         raise ValueError(f"a pulse at {delay:.3e} s does not fit in a bit of {bit_period:.3e} s")
+    offsets = np.arange(-HALF_SPAN, HALF_SPAN + step / 2, step)
+    shape = monocycle(offsets, vpp=vpp)
+
+    # Pin both ends of each pulse to zero
+    shape[0] = shape[-1] = 0.0
+    times, values = [0.0], [0.0]
+    for index, bit in enumerate(bits):
+        if bit:
+            times.extend(index * bit_period + delay + offsets)
+            values.extend(shape)
+    times.append(len(bits) * bit_period)
+    values.append(0.0)
+    return np.array(times), np.array(values)
 
 
-def pattern_source(bits, bit_period, delay, edge=100e-12):
-    """Source pat at 0 or 1: the bit of the nearest pulse centre, changing half a bit from the centres,
-    where every pulse is far down its tails."""
-    check_delay(bit_period, delay)
-    points = [(0.0, bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            change = index * bit_period + delay - bit_period / 2
-            points += [(change, bits[index - 1]), (change + edge, bits[index])]
-    pairs = " ".join(f"{t:.5e} {level}" for t, level in points)
-    return f"vpattern pat 0 pwl({pairs})\n"
+def pwl_source(name, node, times, values, per_line=6):
+    """An ngspice PWL voltage source to ground, wrapped on continuation lines."""
+    pairs = [f"{t:.5e} {v:.5e}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[start:start + per_line]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
 
 
 def differential_sources(bits, bit_period, delay, vpp=EMF_PP):
-    """Sources emfp and emfn, half the EMF each and of opposite sign: the monocycle of each one bit,
-    centred at delay into its bit.
-
-    Each is a behavioural source of time, so the pulse sets no breakpoints and the step follows the
-    circuit; x is the time from the nearest pulse centre in units of sigma.
-    """
-    x = (f"((time-{delay:.6e}-{bit_period:.6e}*floor((time-{delay:.6e})/{bit_period:.6e}+0.5))"
-         f"/{SIGMA:.6e})")
-    half = vpp / (4.0 * np.exp(-0.5))
-    pulse = f"{x}*exp(-0.5*{x}*{x})"
-    return (pattern_source(bits, bit_period, delay)
-            + f"bemfp emfp 0 v = -{half:.6e}*v(pat)*{pulse}\n"
-            + f"bemfn emfn 0 v = {half:.6e}*v(pat)*{pulse}\n")
+    """Sources emfp and emfn, half the EMF each and of opposite sign."""
+    times, values = waveform(bits, bit_period, delay, vpp)
+    return pwl_source("vemfp", "emfp", times, values / 2) + pwl_source("vemfn", "emfn", times, -values / 2)

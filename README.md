@@ -168,14 +168,13 @@ Whole-receiver benches are Python command benches, because each first sets the b
 short run at its corner (the template centre of tap 8 in a quiet bit, then the lag of the LNA's one
 lobe behind a pulse in the next), so that the one lobe peaks at the centre of tap 8's template. The
 first bit holds `en` high for 94 ns, past the slowest cold wake-up of the LNA bias, and the
-controller is held in reset for two bits. The EMF sources are behavioural sources of time (the
-exact monocycle of the nearest pulse centre, times a 0/1 bit pattern), so the pulse sets no
-breakpoints. Runs judged on timing or on misaligned taps (`link`, `model`, `sequencing` and every
-alignment run but those of `prbs` and `power`) use a truncation tolerance `trtol` of 1, which the
-integrator output at every tap follows within 0.7 mV of a 20 ps step limit; `prbs` and `power`,
-judged at the aligned tap, use the kit default of 7 for their alignment and their run
-(`doc/failures.rst`, template timing of the whole-receiver runs). The select pins are driven through
-kit buffers that stand for the controller's output stage.
+controller is held in reset for two bits. Every whole-receiver run uses ngspice's default
+truncation tolerance, `trtol` 7, the link's too (`set xtrtol=7`, as its XSPICE bridges would have
+ngspice lower it to 1), and each bench aligns its pulse with a run at that tolerance. Against a
+20 ps step limit, 7 moves the integrator output at misaligned taps by up to 6 mV (0.5 mV at the
+aligned tap); `make accurate` repeats `link` and `model` at 1 outside CI (`doc/failures.rst`,
+template timing of the whole-receiver runs). The select pins are driven through kit buffers that
+stand for the controller's output stage.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -187,7 +186,7 @@ kit buffers that stand for the controller's output stage.
 | `flow` | reads the flow's reports in `build/flow` | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, clock-to-output |
 | `power` | one bit and one zero bit at 1 Mb/s | `avg_uw` and the LNA, bias and dynamic shares, template-switch charge in and out of the template |
 | `off` | `en` low with `clk` high after a launched edge, then with `clk` low | `ratio_pct` (the larger of the two against the LNA's on current) |
-| `offset` | integrator and latch, trip found by 8 halvings and taken as the mean integrator output of the two runs that bracket it, 30 seeds | `offset_mv` |
+| `offset` | integrator and latch, trip found by 7 halvings and taken as the mean integrator output of the two runs that bracket it, 30 seeds | `offset_mv` |
 | `mixint` | bias, LNA, correlator and latch after a 1 us off time | `rate_mv_ns` (tap 0), `rate_settled_mv_ns`, `gate_step_abs_mv`, `cm_drop_mv` |
 | `startup` | the bias after 1 us and 10 us supply ramps and with `en` toggling | `failed_starts`, start times |
 | `sequencing` | taps 0, 8 and 15, three bits each | `early_lclk` |
