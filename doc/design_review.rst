@@ -119,7 +119,7 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
    * - F5
      - The controller's tap changes 2 ns after its sampling edge because the d_cosim model says so; a synthesised register changes a few hundred ps after the edge.
      - moderate
-     - The d_cosim output delay is the routed register's clock-to-output from the flow's OpenSTA step, by the corner's process (0.66 ns at tt, 1.05 ns at slow, 0.43 ns at fast), and ``sequencing`` changes ``sel`` at that time after the fall of ``clk``.
+     - The d_cosim output delay is the routed register's clock-to-output from the flow's OpenSTA step, by the corner's process (0.66 ns at tt, 1.05 ns at slow, 0.43 ns at fast), and ``sequencing`` changes the register's ``sel`` at that time after the fall of ``clk``; a kit buffer between it and each pin, standing for the register's output stage, adds 66 to 70 ps at tt.
      - ``sequencing`` at tt and slow, ``link`` at every corner.
    * - F6
      - The kit buffers that drive ``sel`` run from the bench supply, so ``power`` leaves them out.

@@ -1243,3 +1243,50 @@ single-pulse sweep taken out of ``prbs`` (about 300 CPU seconds a corner). Not
 yet tried: the controller's bench in Verilator (the model runs about a hundred
 times faster there than in Icarus), a shorter comparison run in ``model``, and
 fewer halvings in ``offset``. Listed in ``signoff/pending``.
+
+Then tried, in the CI runs of 30d6233 (2196 s, stopped by ``prbs`` at fast,
+see the pulse source entry) and 3f607c9 (1852 s, both sign-offs passed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Saving, CPU seconds a run (machine shared by several runs)
+   * - the controller's bench built by Verilator without optimisation
+       (about 35 s) instead of Icarus; its three runs take about 1 s each and
+       print the same case lines as Icarus
+     - ``rtl`` 306 to about 40, and as much in the logic fault
+   * - ``offset``: 7 halvings instead of 9, no run of its own at the trip (the
+       mean integrator output of the two bracketing runs), 8 ns instead of 10
+     - a sample 57 to 85 down to about 40 (30 samples); sigma 4.65 against
+       4.72 mV
+   * - ``lna_settle`` without the latch behind the held integrator (117 drawn
+       devices)
+     - 327 to 133 at tt; figures moved by 0.002 dB and 0.009 mV
+   * - one alignment run of four bits instead of two of three
+     - about 40 for each of ``link``, ``prbs`` and ``power``
+   * - ``link`` at ngspice's default truncation tolerance, 7, as every other
+       run (its XSPICE bridges had lowered it to 1)
+     - ``link`` 1429 to 1456 down to 746 to 801
+   * - behavioural pulse sources without breakpoints
+     - about 15 % of each whole-receiver run; dropped (time-step failure)
+   * - the core's sign-off beside the flow
+     - none: the flow took 266 s against 196 s; dropped
+   * - the flow on five cores instead of two
+     - none (273 s, detailed routing stayed near one thread); not taken
+
+The CI run of 3f607c9 spent about 230 s before the receiver's sign-off (the
+flow), 1402 s on its rows and 219 s on its two faults, whose circuit fault
+runs ``mixint`` (a 3.5 us run at a 0.1 ns step limit, about 220 s) at every
+corner while the other cores idle. Over by 52 s, so the circuit fault that
+moves the model is now a slip in ``tmplgen``: the template delay resistor
+entered 1.10 um long instead of 11.0 um, which takes Tw, a parameter of the
+model, to 0.24 to 0.51 ns and fails ``template_width`` at every corner in a
+bench of a few seconds (``signoff sim`` of ``tmplgen`` on a patched copy). The
+replica-width fault in ``lna_bias`` (caught by ``discharge_rate``, the model's
+conversion falling from 0.61 to 0.24 V/(V ns) at tt) is retired with it. The
+correlator's rows also moved first among the project's rows, so that their
+bench starts before the short ones. Not tried: ``mixint`` at a coarser step
+(a 0.3 ns limit moved the tap-0 rate by -0.4 %, and slow sits 0.4 % above
+its bound), and the flow's detailed routing (three iterations, 122 s, from
+155 violations at the pins).

@@ -96,8 +96,8 @@ def stepped_select(taps, tbit, hold):
 
 def select_drivers(source="sel{bit}_reg"):
     """A kit buffer from each register output to its select pin, standing for the register's output
-    stage: the pins see a gate's drive and edges, not an ideal source. It adds its own delay, about
-    40 ps, after the flow's clock-to-output."""
+    stage: the pins see a gate's drive and edges, not an ideal source. It adds its own delay, 66 to
+    70 ps at tt into one buffer input, after the flow's clock-to-output."""
     return "".join(f"xseldrv{bit} sel{bit} {source.format(bit=bit)} vdd 0 sg13g2_buf_1\n" for bit in range(4))
 
 

@@ -21,8 +21,8 @@ Circuits, April 2006, Sections IV-A to IV-C.
 ## Results
 
 Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-21, of commit dd275a7: exit 0 after 2591 s on 8 cores, over the 30 minutes that CI
-aims at; see `budget_run_time` in [signoff/pending](signoff/pending)). It ran the flow, the tests
+HOME, 2026-12-21, of commit 3f607c9: exit 0 after 1852 s on 8 cores, 52 s over the 30 minutes that
+CI aims at; see `budget_run_time` in [signoff/pending](signoff/pending)). It ran the flow, the tests
 and `signoff run` on `signoff/core.toml` and `signoff/uwb_rx.toml`, and both verdicts were
 `SIGNOFF PASS`: `core` with DRC, LVS, extraction, `core_trip` and its two planted faults, and
 `uwb_rx` with all 24 rows of the specification and its two planted faults. The correlator `mixint`
@@ -30,25 +30,27 @@ and the latch `latch` are drawn and extracted (capacitance only), and every benc
 simulated the extracted netlist ("extracted core"); the LNA, its bias, the delay line, the template
 generator and the sequencer are schematics with estimated wire loads. The controller runs in
 Verilator through d_cosim where it takes part, and in Verilator around the model in its own bench.
-Later commits change only the documents and the texts of `signoff/pending`.
+Whole-receiver runs use ngspice's default truncation tolerance (see Benches). Later commits change
+only the documents, the plots, `model/params_tt.txt` (set to that run's tt parameters, with the
+controller's bench run again on it: 0 failures of 116) and the texts of `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench | view | status |
 |---|---|---|---|---|---|---|---|
 | `prbs_decode` | 64 of 64 bits | 64 | 64 | 64 | `prbs` | extracted core | met |
 | `lock_pulses` | 32 pulses or fewer | 16 | 16 | 16 | `link` | extracted core | met |
-| `lock_tap_error` | 1 tap or less | 0 | 1 | 0 | `link` | extracted core | met |
+| `lock_tap_error` | 1 tap or less | 0 | 0 | 0 | `link` | extracted core | met |
 | `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | extracted core | met |
 | `lna_gain` | 14 dB or more | 19.39 dB | 20.21 dB | 18.61 dB | `lna_ac` | extracted core | met |
-| `lna_settle` | 1 dB or less | 0.20 dB | 0.08 dB | 0.25 dB | `lna_settle` | extracted core | met |
+| `lna_settle` | 1 dB or less | 0.20 dB | 0.07 dB | 0.25 dB | `lna_settle` | extracted correlator | met |
 | `off_current` | 1 % or less, fast | | | 0.33 % | `off` | extracted core | met |
-| `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.72 mV | | | `offset` | extracted core | met |
+| `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.65 mV | | | `offset` | extracted core | met |
 | `power_1mbps` | 120 uW or less, tt | 50.06 uW | | | `power` | extracted core | met |
-| `model_agreement` | 15 % or less | 6.85 % | 8.72 % | 11.62 % | `model` | model against extracted core | met |
+| `model_agreement` | 15 % or less | 7.01 % | 8.57 % | 11.65 % | `model` | model against extracted core | met |
 | `logic_bench` | 0 failures | 0 of 116 cases | | | `rtl` | model and RTL, Verilator | met |
 | `logic_reset` | 0 unknown outputs | 0 | | | `reset` | RTL, Icarus | met |
 | `flow_route` | 0 violations | 0 | | | `flow` | routed controller | met |
-| `flow_setup` | 0 ns or more, slow and fast | 32.32 ns | | | `flow` | routed controller | met |
-| `flow_hold` | 0 ns or more, slow and fast | 0.174 ns | | | `flow` | routed controller | met |
+| `flow_setup` | 0 ns or more, slow and fast | 32.44 ns | | | `flow` | routed controller | met |
+| `flow_hold` | 0 ns or more, slow and fast | 0.181 ns | | | `flow` | routed controller | met |
 | `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | schematic | met |
 | `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | schematic | missed at slow and fast |
 | `sequencing` (own) | 0 early strobes, tt and slow | 0 | 0 | | `sequencing` | extracted core | met |
@@ -62,19 +64,19 @@ Later commits change only the documents and the texts of `signoff/pending`.
 | `core_trip` (own, `core`) | 17 to 23 mV | 19.15 mV | 18.95 mV | 19.15 mV | `latch` | extracted | met |
 
 "Extracted core" means the bench ran the extracted `mixint` and `latch` inside otherwise schematic
-blocks; "extracted" that the bench ran the extracted latch alone; `taps` and `startup` use neither
-cell. The model's figure compares the model, with parameters from transistor block runs at the
+blocks; "extracted correlator" that only the extracted `mixint` is in the bench; "extracted" that
+the bench ran the extracted latch alone; `taps` and `startup` use neither cell. The model's figure compares the model, with parameters from transistor block runs at the
 same corner, with a whole-receiver run of the extracted core.
 
-Budgets of the plan, from the same run: the one-level at tap 8 is 52.8, 63.2 and 40.7 mV at tt,
+Budgets of the plan, from the same run: the one-level at tap 8 is 52.7, 63.0 and 40.7 mV at tt,
 slow and fast (`prbs`; budget 70 mV at tt, missed, and 40 mV elsewhere), with zero-levels of
 -0.1 mV; the drawn latch kicks 233, 195 and 248 mV (budget 100 mV, missed) and decides 1 mV in
 1.27, 2.10 and 0.94 ns (budget 2 ns, missed at slow); power is 50.06 uW against the plan's 50 uW
 (LNA 31.6, biases 12.2, the rest 6.2 uW, the select buffers included); the controller locks after
 16 pulses at every corner on transistors and after 21 at worst from any starting tap on the model
-(budget 26). The long runs took 1041 to 1091 (`prbs`) and 1429 to 1456 (`link`) CPU seconds, one
+(budget 26). The long runs took 902 to 951 (`prbs`) and 746 to 801 (`link`) CPU seconds, one
 thread each with eight runs sharing the machine, against a budget of 12 minutes, and the `model`
-bench 266 to 282. The model's long records (bit errors against amplitude, the ranging error of a
+bench 276 to 314. The model's long records (bit errors against amplitude, the ranging error of a
 tap sweep), the crossed corners and the mismatch run of the receiver, all outside CI, are in the
 [datasheet](doc/datasheet.rst).
 
@@ -117,7 +119,7 @@ project and that must turn a passing check into a failing one:
 |---|---|---|
 | `precharge_via.patch` | a via left out of the correlator's precharge path | `lvs` (`core`) |
 | `threshold_tail.patch` | the latch's threshold tail drawn 1.5 times the signal tail | `core_trip` (`core`) |
-| `replica_width.patch` | the discharge replica in `lna_bias` entered at a whole side instead of a third | `discharge_rate` (`uwb_rx`); the model's conversion falls with it, from 0.61 to 0.24 V/(V ns) at tt |
+| `template_resistor.patch` | the template delay resistor in `tmplgen` entered 1.10 um long instead of 11.0 um | `template_width` (`uwb_rx`): Tw, a parameter of the model, falls from 0.86 to 1.38 ns to 0.24 to 0.51 ns over the corners (`signoff sim` of `tmplgen` on a patched copy) |
 | `unlock_on_zero.patch` | the controller leaves lock on a payload zero | `logic_bench` (`uwb_rx`) |
 
 To run one bench at one corner while you design:
