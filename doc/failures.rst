@@ -1206,8 +1206,8 @@ at its own tolerance, so that the pulse sits where that bench's runs put the
 template, and the lobe's peak placed by a parabola through the highest sample
 and its neighbours (at 7 the steps near the peak are 40 to 80 ps, and two
 alignment runs at 7 had put the lag at 0.485 and 0.526 ns). ``make accurate``
-repeats ``link`` and ``model`` at 1 outside CI, and the figures above are the
-record of such a run. The ``model_agreement`` figures of the runs before
+repeats ``link`` and ``model`` at 1 outside CI; the trtol-1 figures above are
+from the CI run of 30d6233, which also had the behavioural pulse sources. The ``model_agreement`` figures of the runs before
 30d6233 were taken with the model's timing and the comparison run both at 7.
 
 Pulse source without breakpoints, dropped
@@ -1286,7 +1286,12 @@ bench of a few seconds (``signoff sim`` of ``tmplgen`` on a patched copy). The
 replica-width fault in ``lna_bias`` (caught by ``discharge_rate``, the model's
 conversion falling from 0.61 to 0.24 V/(V ns) at tt) is retired with it. The
 correlator's rows also moved first among the project's rows, so that their
-bench starts before the short ones. Not tried: ``mixint`` at a coarser step
+bench starts before the short ones. The CI run of ab5544d, with both changes
+and the same figures as 3f607c9, took 1200 s: the flow 155 s, the receiver's
+rows 1014 s and its faults 20 s. The same runs took about a sixth less CPU time
+than in the run of 3f607c9 (``link`` 638 to 664 against 746 to 801 s), so the
+machine's load moves the total by minutes; ``prbs`` still takes 758 to 793 s
+against the 12 minutes of a long run. Not tried: ``mixint`` at a coarser step
 (a 0.3 ns limit moved the tap-0 rate by -0.4 %, and slow sits 0.4 % above
 its bound), and the flow's detailed routing (three iterations, 122 s, from
 155 violations at the pins).

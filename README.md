@@ -21,18 +21,17 @@ Circuits, April 2006, Sections IV-A to IV-C.
 ## Results
 
 Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-21, of commit 3f607c9: exit 0 after 1852 s on 8 cores, 52 s over the 30 minutes that
-CI aims at; see `budget_run_time` in [signoff/pending](signoff/pending)). It ran the flow, the tests
-and `signoff run` on `signoff/core.toml` and `signoff/uwb_rx.toml`, and both verdicts were
-`SIGNOFF PASS`: `core` with DRC, LVS, extraction, `core_trip` and its two planted faults, and
-`uwb_rx` with all 24 rows of the specification and its two planted faults. The correlator `mixint`
-and the latch `latch` are drawn and extracted (capacitance only), and every bench that uses them
-simulated the extracted netlist ("extracted core"); the LNA, its bias, the delay line, the template
-generator and the sequencer are schematics with estimated wire loads. The controller runs in
-Verilator through d_cosim where it takes part, and in Verilator around the model in its own bench.
-Whole-receiver runs use ngspice's default truncation tolerance (see Benches). Later commits change
-only the documents, the plots, `model/params_tt.txt` (set to that run's tt parameters, with the
-controller's bench run again on it: 0 failures of 116) and the texts of `signoff/pending`.
+HOME, 2026-12-21, of commit ab5544d: exit 0 after 1200 s on 8 cores, within the 30 minutes that CI
+aims at; the run before, of 3f607c9 with the same figures, took 1852 s on a busier machine). It ran
+the flow, the tests and `signoff run` on `signoff/core.toml` and `signoff/uwb_rx.toml`, and both
+verdicts were `SIGNOFF PASS`: `core` with DRC, LVS, extraction, `core_trip` and its two planted
+faults, and `uwb_rx` with all 24 rows of the specification and its two planted faults. The
+correlator `mixint` and the latch `latch` are drawn and extracted (capacitance only), and every
+bench that uses them simulated the extracted netlist ("extracted core"); the LNA, its bias, the
+delay line, the template generator and the sequencer are schematics with estimated wire loads. The
+controller runs in Verilator through d_cosim where it takes part, and in Verilator around the model
+in its own bench. Whole-receiver runs use ngspice's default truncation tolerance (see Benches).
+Later commits change only the documents and the texts of `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench | view | status |
 |---|---|---|---|---|---|---|---|
@@ -74,9 +73,9 @@ slow and fast (`prbs`; budget 70 mV at tt, missed, and 40 mV elsewhere), with ze
 1.27, 2.10 and 0.94 ns (budget 2 ns, missed at slow); power is 50.06 uW against the plan's 50 uW
 (LNA 31.6, biases 12.2, the rest 6.2 uW, the select buffers included); the controller locks after
 16 pulses at every corner on transistors and after 21 at worst from any starting tap on the model
-(budget 26). The long runs took 902 to 951 (`prbs`) and 746 to 801 (`link`) CPU seconds, one
-thread each with eight runs sharing the machine, against a budget of 12 minutes, and the `model`
-bench 276 to 314. The model's long records (bit errors against amplitude, the ranging error of a
+(budget 26). The long runs took 758 to 793 (`prbs`, over the budget of 12 minutes) and 638 to 664
+(`link`) CPU seconds, one thread each with eight runs sharing the machine, and the `model` bench 206
+to 233. The model's long records (bit errors against amplitude, the ranging error of a
 tap sweep), the crossed corners and the mismatch run of the receiver, all outside CI, are in the
 [datasheet](doc/datasheet.rst).
 
@@ -109,8 +108,11 @@ shortest bench at the four crossed corners and `make mismatch` runs `prbs` on 8 
 both write their table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make ber` and
 `make ranging` run the long records on the model (bit errors against amplitude over 10,000-bit
 records, and the ranging error of a scaled tap delay with the controller in the loop), and
-`make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make plots` and
-`make layout-plots` redraw the datasheet's pictures.
+`make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make accurate`
+repeats `link` and `model` at a truncation tolerance of 1 at tt, slow and fast (about 22 CPU minutes
+a `link` run; not run on this revision, see the datasheet's views). `make plots` and
+`make layout-plots` redraw the datasheet's pictures, and `make datasheet-tables RUN="..."` writes the
+performance table and the model's tables from the last sign-off run in `build/signoff`.
 
 Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the
 project and that must turn a passing check into a failing one:
@@ -143,7 +145,7 @@ signoff sim signoff/uwb_rx.toml lna_ac --corner slow
 | `tests/` | pytest tests of the measurements and the controller; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the signoff configuration, the copy of the locked limits, and the pending list |
 | `layout/` | Magic Tcl scripts of the drawn cells `mixint` and `latch`, and `common.tcl` that both use |
-| `crossed/`, `mismatch/` | configurations of the runs outside CI: crossed corners (`make crossed`) and the receiver's mismatch run (`make mismatch`) |
+| `crossed/`, `mismatch/`, `accurate/` | configurations of the runs outside CI: crossed corners (`make crossed`), the receiver's mismatch run (`make mismatch`) and the tight-tolerance link and model runs (`make accurate`) |
 | `doc/` | datasheet, design review table, design failure log, layout pictures |
 
 ## Cells
