@@ -18,9 +18,11 @@ Whole-receiver runs (``link``, ``prbs``, ``power``, ``sequencing`` and the ``mod
 comparison runs) use ngspice's default truncation tolerance of 7 and a 1 ns step limit. Against a
 20 ps step limit that moves the template at tap 8 by about 36 ps and the integrator output at
 misaligned taps by up to 6 mV, at the aligned tap by 0.5 mV; each bench therefore aligns its pulse
-with a run at the same settings. At a tolerance of 1 (CI run of 30d6233, outside the figures below)
-the link locked after 16 pulses at taps 8, 8 and 7 at tt, slow and fast, and ``model_agreement`` read
-7.14, 6.02 and 5.16 %; ``make accurate`` repeats those two benches so.
+with a run at the same settings. At a tolerance of 1 (``make accurate`` on 7907342, whose circuit and
+benches are those of the CI run, outside the figures below) the link locked after 16 pulses at taps
+8, 8 and 7 at tt, slow and fast (tap error 0, 0 and 1, where the CI run reads 0 at every corner),
+decoded 16 of 16 payload bits at each, and ``model_agreement`` read 8.26, 9.80 and 9.14 % (7.01,
+8.57 and 11.65 % in the CI run); a ``link`` run took 1136 to 1192 CPU seconds there.
 
 Pins
 ----

@@ -1207,7 +1207,12 @@ template, and the lobe's peak placed by a parabola through the highest sample
 and its neighbours (at 7 the steps near the peak are 40 to 80 ps, and two
 alignment runs at 7 had put the lag at 0.485 and 0.526 ns). ``make accurate``
 repeats ``link`` and ``model`` at 1 outside CI; the trtol-1 figures above are
-from the CI run of 30d6233, which also had the behavioural pulse sources. The ``model_agreement`` figures of the runs before
+from the CI run of 30d6233, which also had the behavioural pulse sources. On
+7907342 (PWL sources) ``make accurate`` gave lock after 16 pulses at taps 8, 8
+and 7 (tap error 0, 0 and 1 at tt, slow and fast, against 0, 0 and 0 at 7),
+16 of 16 payload bits, and ``model_agreement`` 8.26, 9.80 and 9.14 % (7.01,
+8.57 and 11.65 % at 7): every row holds at both tolerances, and fast's lock
+sits one tap lower at 1, where the line's first detecting tap is 4 against 5. The ``model_agreement`` figures of the runs before
 30d6233 were taken with the model's timing and the comparison run both at 7.
 
 Pulse source without breakpoints, dropped

@@ -109,8 +109,8 @@ both write their table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make
 `make ranging` run the long records on the model (bit errors against amplitude over 10,000-bit
 records, and the ranging error of a scaled tap delay with the controller in the loop), and
 `make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make accurate`
-repeats `link` and `model` at a truncation tolerance of 1 at tt, slow and fast (about 22 CPU minutes
-a `link` run; not run on this revision, see the datasheet's views). `make plots` and
+repeats `link` and `model` at a truncation tolerance of 1 at tt, slow and fast (about 19 CPU minutes
+a `link` run; its results on this revision are in the datasheet's views). `make plots` and
 `make layout-plots` redraw the datasheet's pictures, and `make datasheet-tables RUN="..."` writes the
 performance table and the model's tables from the last sign-off run in `build/signoff`.
 
