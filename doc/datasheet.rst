@@ -77,7 +77,7 @@ decision. The controller samples ``q`` at the fall of ``clk`` and changes ``sel`
 of its routed register later: 0.66 ns at tt, 1.05 ns at slow and 0.43 ns at fast, from the flow's
 timing (``build/flow/clock_to_output.txt``). The line is idle then. The ``sequencing`` bench and the
 ``model`` bench's runs change ``sel`` at exactly that time, through a kit buffer at each pin that
-stands for the register's output stage (66 to 70 ps more at tt, a kit buffer driving one buffer input).
+stands for the register's output stage (66 to 70 ps more at tt: a kit buffer driving one buffer input, 100 ps input edges, in a scratch ngspice deck outside the project).
 
 After power-up, wait 10 us for the always-on reference of ``vbmix`` (``startup``: 3.8 to 9.2 us after
 a 1 us or 10 us supply ramp, at every corner), then hold ``en`` high for at least 94 ns before the

@@ -19,7 +19,7 @@ checks the fix on the circuit.
    * - R1
      - Without TMAX, ngspice caps the step at TSTEP, so an 8 us whole-circuit run at a 10 ps step takes about 70 min on one thread.
      - serious
-     - Every long ``.tran`` gives TSTEP 0.5 ns and TMAX 1 ns, and saves only the measured nodes.
+     - Every long ``.tran`` gives TSTEP 0.5 ns and TMAX 1 ns, and saves only the measured nodes. Every whole-receiver run uses ngspice's default truncation tolerance of 7, the link's too (``set xtrtol=7`` against the XSPICE bridges), and ``make accurate`` repeats ``link`` and ``model`` at 1 outside CI (``doc/failures.rst``, template timing of the whole-receiver runs).
      - ``prbs`` and ``link`` print ``cpu_s`` at every corner. The README gives the slow-corner figures.
    * - R2
      - With one bench delay at every corner, the aligned tap drifts to 14 or 15 at fast and to about 3 at slow, and the lock lands short or never happens.
