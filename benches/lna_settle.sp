@@ -2,9 +2,9 @@ LNA gain settling after the enable edge
 
 .include parts/frontend.inc
 
-* Three copies of the LNA, its bias and the correlator, each with its own enable: from power-up with
-* the holds empty (suffix p), from a long off state (suffix l, the operating point with en low) and
-* with en held high (suffix h), whose amplitude the long off state is judged against.
+* Two copies of the LNA, its bias and the correlator, each with its own enable: from power-up with
+* the holds empty (suffix p), and from a long off state (suffix l, the operating point with en low).
+* Each is judged against its own settled amplitude, so a mismatch run compares a part with itself.
 
 * supplies, one a block
 vlna vdd_lna 0 {vdd}
@@ -19,22 +19,17 @@ xlegpp emfp rfp_p 0 rf_leg
 xlegnp emfn rfn_p 0 rf_leg
 xlegpl emfp rfp_l 0 rf_leg
 xlegnl emfn rfn_l 0 rf_leg
-xlegph emfp rfp_h 0 rf_leg
-xlegnh emfn rfn_h 0 rf_leg
 
 * power-up: a long first cycle, then 1 us off before each edge
 ven_p en_src_p 0 pwl(0 0 1n 0 1.1n {vdd} 151n {vdd} 151.1n 0 1151n 0 1151.1n {vdd} 1165n {vdd} 1165.1n 0
 + 2165n 0 2165.1n {vdd} 2260n {vdd})
 ren_p en_src_p en_p 50
 
-* long off state: three 14 ns enables at 1 Mb/s through a kit buffer, 100 ps input edges
+* long off state: three 14 ns enables at 1 Mb/s through a kit buffer, 100 ps input edges, then en
+* held high for the reference
 ven_l en_src_l 0 pwl(0 0 10n 0 10.1n {vdd} 24n {vdd} 24.1n 0 1010n 0 1010.1n {vdd} 1024n {vdd} 1024.1n 0
-+ 2010n 0 2010.1n {vdd} 2024n {vdd} 2024.1n 0)
++ 2010n 0 2010.1n {vdd} 2024n {vdd} 2024.1n 0 2100n 0 2100.1n {vdd} 2260n {vdd})
 xben_l en_l en_src_l vdd_logic 0 sg13g2_buf_2
-
-* held high
-ven_h en_src_h 0 {vdd}
-ren_h en_src_h en_h 50
 
 * integrators held in precharge, templates off
 vtm tmpl_src 0 0
@@ -50,21 +45,17 @@ xbias_l en_l vbn_l vbmix_l vdd_bias 0 lna_bias
 xlna_l rfp_l rfn_l outp_l outn_l vbn_l en_l vdd_lna 0 lna
 xmix_l outp_l outn_l tmpl rstb intp_l intn_l vbmix_l vdd_mix 0 mixint
 
-xbias_h en_h vbn_h vbmix_h vdd_bias 0 lna_bias
-xlna_h rfp_h rfn_h outp_h outn_h vbn_h en_h vdd_lna 0 lna
-xmix_h outp_h outn_h tmpl rstb intp_h intn_h vbmix_h vdd_mix 0 mixint
-
 * No latch: the integrators are held in precharge, so their outputs sit at the supply whatever loads
 * them, and the latch's 117 drawn devices cost 60 % of a copy's run. Without it the tt figures of the
 * power-up copy moved by 0.002 dB (gain error), 0.004 mV (LNA gate step) and 0.009 mV (integrator
 * gate step).
 
-* power-up with the held biases and the gate networks empty; the other copies start from their
-* operating points
+* power-up with the held biases and the gate networks empty; the long off copy starts from its
+* operating point
 .ic v(vbn_p)=0 v(vbmix_p)=0 v(xlna_p.gp)=0 v(xlna_p.gn)=0 v(xmix_p.gp)=0 v(xmix_p.gn)=0
 
 .save v(outp_p) v(outn_p) v(xlna_p.gp) v(xlna_p.gn) v(xmix_p.gp) v(xmix_p.gn)
-.save v(outp_l) v(outn_l) v(en_l) v(vbn_l) v(outp_h) v(outn_h) v(vbn_h) v(vdd_logic)
+.save v(outp_l) v(outn_l) v(en_l) v(vbn_l) v(vdd_logic)
 * 50 ps is 50 points a cycle of the 400 MHz tone; against 20 ps it moved the gain error at tt by
 * 0.009 dB and took less than half the time, most of it spent in the 1 us off times
 .tran 50p 2260n 0 50p
@@ -80,9 +71,6 @@ let wcos = wout*cosine
 let lout = v(outp_l) - v(outn_l)
 let lsin = lout*sine
 let lcos = lout*cosine
-let hout = v(outp_h) - v(outn_h)
-let hsin = hout*sine
-let hcos = hout*cosine
 let gate_cm = (v(xlna_p.gp) + v(xlna_p.gn))/2
 let mix_cm = (v(xmix_p.gp) + v(xmix_p.gn))/2
 
@@ -90,13 +78,13 @@ let mix_cm = (v(xmix_p.gp) + v(xmix_p.gn))/2
 * no waveform can give and is checked against it.
 let missing = 1e6
 
-* amplitude with en held high, ten cycles
+* long off copy: amplitude with en held high, ten cycles from 120 ns after the last edge
 let h_sin = missing
 let h_cos = missing
 let h_vbn = missing
-meas tran h_sin integ hsin from=1500n to=1525n
-meas tran h_cos integ hcos from=1500n to=1525n
-meas tran h_vbn avg v(vbn_h) from=1500n to=1525n
+meas tran h_sin integ lsin from=2220n to=2245n
+meas tran h_cos integ lcos from=2220n to=2245n
+meas tran h_vbn avg v(vbn_l) from=2220n to=2245n
 if h_sin = missing | h_cos = missing | h_vbn = missing
   echo "error: held amplitude not measured"
   quit 1

@@ -19,9 +19,9 @@ comparison runs) use ngspice's default truncation tolerance of 7 and a 1 ns step
 20 ps step limit that moves the template at tap 8 by about 36 ps and the integrator output at
 misaligned taps by up to 6 mV, at the aligned tap by 0.5 mV; each bench therefore aligns its pulse
 with a run at the same settings. ``prbs`` also puts a breakpoint every 100 ps through the 3 ns
-after the template of each bit with a pulse, so that a one near the trip point is decided in steps
-of 55 ps or less (``doc/failures.rst``, time step too small in a slow latch decision), and
-``sequencing`` does the same from the rise of ``clk`` to 16 ns into each bit.
+after the template of every bit, so that each decision is taken in steps of 55 ps or less
+(``doc/failures.rst``, time step too small in a slow latch decision), ``sequencing`` does the same
+from the rise of ``clk`` to 16 ns into each bit, and the alignment run in its first two bits.
 
 At a tolerance of 1 (``make accurate`` on 7907342, the revision before the LNA's load took its
 replica bias; not run again on this one) the link locked after 16 pulses at taps
@@ -86,10 +86,13 @@ stands for the register's output stage (66 to 70 ps more at tt: a kit buffer dri
 
 After power-up, wait 10 us for the always-on reference of ``vbmix`` (``startup``: 3.8 to 9.2 us after
 a 1 us or 10 us supply ramp, at every corner), then hold ``en`` high for at least 94 ns before the
-first bit. The LNA bias charges its hold only while ``en`` is high, and its cold wake-up takes up
-to 80 ns of enable time (``lna_settle``, CI run: 57.5 ns at tt, 80 ns at slow, 42.5 ns at fast).
-Once it is charged, each enable after an off time of 1 us settles the gain within 5 ns
-(``lna_settle``, third enable, see the tables).
+first bit. The LNA bias charges its hold ``vbn`` while ``en`` is high, and its cold wake-up takes
+up to 80 ns of enable time (``lna_settle``, CI run: 57.5 ns at tt, 80 ns at slow, 42.5 ns at fast).
+Once it is charged, each enable settles the gain within 1 dB by 5 ns after its edge, whatever the
+off time before it. While ``en`` is low a keeper holds ``vbn`` a few millivolts under its enabled
+level, and the rise of ``en`` kicks the input gates back up to it (``lna_settle``: the first three
+enables at 1 Mb/s after a long off state and the third after a 1 us off time from power-up, see
+the tables).
 
 Performance
 -----------
@@ -296,11 +299,22 @@ low the diodes are open, ``vgl`` is held at ground and the loads rest with no cu
 vdd. At enable the diodes set ``vgl`` again, and a 150 fF capacitor from the enable buffer lifts the
 cascode gate at once.
 
+The input gates take their bias ``vbn`` from ``lna_bias`` through 3.5 kohm behind their 1.95 pF
+coupling capacitors. While ``en`` is high a mirror of one VGS across rppd feeds the replica ``M12``,
+and ``vbn`` is held on 2 pF between enables. While ``en`` is low an always-on keeper holds it: five
+fingers of ``M12`` in series with their gates at ``vbn``, fed from vdd through rppd and by two
+copies of the always-on core current, 2.5 uA at tt. It follows the LNA current over supply and
+passives and sits a few millivolts under the enabled level, where the rise of ``en`` kicks the input
+gates back up. The first enable after any off time therefore settles as the others do. Without the
+keeper, leakage took ``vbn`` to 445, 140 and 551 mV at tt, slow and fast in a long off state, and
+the first enable was 4 to 71 dB off (``doc/failures.rst``).
+
 The figures below are from ``signoff sim crossed/uwb_rx_crossed.toml lna_ac lna_settle mixint noise
 --corner`` at each condition on this revision (schematic LNA and bias, extracted correlator and
-latch as loads, ``lna_settle`` the third enable after a 1 us off time with the integrator held in
-precharge). The tt, slow and fast columns are the corners that CI runs, and the figures of the CI
-run named under Performance are the ones that count.
+latch as loads). ``lna_settle`` takes the worst enable of its two cases, the third enable after a
+1 us off time from power-up and the first three enables at 1 Mb/s from a long off state, with the
+integrator held in precharge. The tt, slow and fast columns are the corners that CI runs, and the
+figures of the CI run named under Performance are the ones that count.
 
 .. list-table::
    :header-rows: 1
@@ -315,21 +329,21 @@ run named under Performance are the ones that count.
      - ff_wcs
      - Budget
    * - Gain at 400 MHz (dB)
-     - 20.25
-     - 20.11
+     - 20.24
+     - 20.10
      - 20.38
-     - 20.71
-     - 20.02
-     - 20.35
-     - 20.16
+     - 20.70
+     - 20.01
+     - 20.33
+     - 20.17
      - 16.5, within 1.5 of tt
    * - Least gain, 275 to 525 MHz (dB)
-     - 20.06
-     - 19.87
-     - 20.22
-     - 20.55
-     - 19.80
-     - 20.13
+     - 20.05
+     - 19.86
+     - 20.21
+     - 20.54
+     - 19.79
+     - 20.11
      - 19.98
      - 14 (row)
    * - LNA supply current when on (mA)
@@ -337,45 +351,45 @@ run named under Performance are the ones that count.
      - 1.37
      - 2.65
      - 2.01
-     - 2.01
-     - 1.64
+     - 2.00
+     - 1.63
      - 2.21
      - 2.0 at tt
    * - Input, cascode V_DS - V_DSAT with swing (mV)
      - 149, 204
      - 74, 306
-     - 235, 93
-     - 196, 331
+     - 236, 93
+     - 196, 332
      - 106, 60
-     - 55, 277
-     - 259, 134
+     - 55, 278
+     - 259, 133
      - 50
    * - Output level (mV)
      - 788
      - 752
      - 823
-     - 928
-     - 641
-     - 719
-     - 870
+     - 929
+     - 642
+     - 720
+     - 869
      - 
    * - Load gate (mV)
      - 208
      - 147
      - 281
-     - 282
-     - 142
-     - 103
+     - 283
+     - 143
+     - 104
      - 347
      - 100 above ground at slow
    * - Load R_dc, r (ohm)
-     - 432, 1244
-     - 495, 1441
-     - 387, 1123
-     - 401, 1127
-     - 451, 1376
-     - 455, 1340
-     - 420, 1221
+     - 432, 1246
+     - 495, 1442
+     - 387, 1124
+     - 402, 1128
+     - 451, 1377
+     - 456, 1342
+     - 420, 1220
      - 
    * - Load x = 1 - R_dc/r
      - 0.65
@@ -389,38 +403,47 @@ run named under Performance are the ones that count.
    * - Settled to 1 dB after the edge (ns)
      - 0.4
      - 0.6
-     - 0.2
+     - 0
      - 0.4
      - 0.4
      - 0.6
-     - 0.5
+     - 0.3
      - 2 (goal)
-   * - Gain error 5 ns after the edge (dB)
-     - 0.09
-     - 0.06
-     - 0.05
+   * - Gain error from 5 ns after the edge, worst enable (dB)
+     - 0.08
      - 0.13
-     - 0.02
+     - 0.14
+     - 0.10
      - 0.06
-     - 0.13
+     - 0.27
+     - 0.41
      - 1 (row)
+   * - Off-state ``vbn`` against its enabled level (mV)
+     - -5.9
+     - -3.0
+     - -4.8
+     - -6.9
+     - -7.2
+     - -9.7
+     - +2.7
+     - 
    * - Input gates 5 ns after the edge (mV)
-     - 0.17
-     - 0.36
-     - 0.15
-     - 0.57
-     - 0.87
-     - 0.20
-     - 1.02
+     - 0.09
+     - 0.94
+     - 2.70
+     - 0.98
+     - 1.54
+     - 5.50
+     - 10.03
      - 5, 3.5 at slow
    * - Discharge gates at the template start (mV, ``mixint``)
+     - 1.25
      - 1.42
-     - 1.37
-     - 1.69
-     - 1.55
-     - 2.05
-     - 0.20
-     - 3.97
+     - 1.52
+     - 1.41
+     - 2.04
+     - 0.03
+     - 4.71
      - 5 (row)
    * - Cold wake-up of the bias (ns)
      - 55
@@ -428,18 +451,24 @@ run named under Performance are the ones that count.
      - 40
      - 65
      - 42.5
-     - 55
+     - 52.5
      - 57.5
      - 
    * - Noise figure at 400 MHz, estimate (dB)
-     - 5.81
+     - 5.82
      - 6.15
-     - 5.67
-     - 5.34
-     - 6.22
-     - 6.09
+     - 5.68
+     - 5.35
+     - 6.23
+     - 6.10
      - 5.76
      - 6.5 at tt (row)
+
+Over mismatch the keeper and the replica differ by 4.8 mV (standard deviation of 8 samples at tt,
+``lna_settle`` in a scratch configuration outside the project), and the worst enable of a sample was
+0.09 to 0.50 dB off. At ss_bcs and ff_wcs the keeper's flat share of current does not follow the
+passives, so the input gates start 5.5 and 10.0 mV from their level (``signoff/pending``), and the
+gain is within 0.27 and 0.41 dB.
 
 The load sits at the edge of saturation by the model's V_DSAT, 25 mV past it to 9 mV short of
 it with swing, and x is 0.64 to 0.67 at every condition. Its small-signal resistance is set by its

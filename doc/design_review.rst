@@ -154,7 +154,7 @@ netlists, the CI run's figures and the waveforms of ``prbs`` at tt, with a misma
 
 Once both sign-offs passed, the signed-off receiver was read as a designer reads it at a review,
 from its netlists, the CI run's figures and waveforms, the crossed-corner table and a few
-whole-receiver runs made outside the project (K1 to K5). The fix of K1, a replica-biased LNA load,
+whole-receiver runs made outside the project (K1 to K6). The fix of K1, a replica-biased LNA load,
 was then reviewed by reading and hand arithmetic (G1 to G5). The fix column states what was built,
 which differs from the reviewed plan where it says so.
 
@@ -192,6 +192,11 @@ which differs from the reviewed plan where it says so.
      - serious
      - The link target builds the netlists, the drawn cells, the controller library and the flow, whose last rule checks the clock-to-output. ``make model-params`` had the same gap (the flow) and builds it now. ``dline_hold`` had no row and was removed: with ``en`` low the line's mirror is forced to its rails, its nodes sat within 0.01 mV of them, and its off current is part of what ``off`` judges.
      - ``tests/test_make.py`` dry-runs the link target in a copy without ``build/`` and fails unless it remakes every file the bench reads; a case target that builds only the netlists and the library is shown to miss three.
+   * - K6
+     - After a long off state the leaking ``vbn`` hold left the first enables up to 71 dB off.
+     - serious
+     - An always-on keeper, five stacked replica fingers, holds ``vbn``.
+     - ``lna_settle`` from ``en`` held low; ``lna_settle_long_off``.
    * - G1
      - A replica that holds the load's V/I does not hold its small-signal resistance, which spreads 2.2 to 6.8 times R_dc over the crossings.
      - serious

@@ -1697,3 +1697,96 @@ trip point, and the stall was not examined further. The bench now guards the ste
 does (time step too small in a slow latch decision), from the rise of ``clk`` to 16 ns into every
 bit, and it finished at tt and slow (0 early strobes, 68 and 63 CPU seconds).
 
+
+LNA gain after a long off state
+-------------------------------
+
+``lna_settle`` judged only the third enable after a 1 us off time from power-up. Run from the
+operating point with ``en`` low instead, the first enable at 1 Mb/s timing was 4.06, 70.9 and
+4.69 dB off the amplitude with ``en`` held high at tt, slow and fast, the second 1.45, 70.9 and
+0.79 dB and the third 0.53, 62.2 and 0.27 dB, against the 1 dB row. While ``en`` is low nothing
+drives the hold ``vbn``, and leakage takes it and the input gates behind the 3.5 kohm resistors
+to a level of their own: 445, 140 and 551 mV against 535, 600 and 457 mV with ``en`` held high.
+Each 14 ns enable moves them back only in part, because the mirror reaches the hold about 4 ns
+after the edge and the input gates follow through 3.5 kohm and 1.95 pF (6.8 ns).
+
+The currents into the hold's branches, taken at the operating point with ``en`` low and ``vbn``
+held at its enabled level (pA, out of ``vbn`` positive):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - tt
+     - slow
+     - fast
+   * - LNA input gates through ``R1`` and ``R2`` (gate leakage of ``M1``, ``M2``)
+     - 63.6
+     - 25.8
+     - 181
+   * - replica ``M12``, from its foot that ``M38`` lifts
+     - -8.7
+     - 1.3
+     - -714
+   * - steering switch ``M31``
+     - -4.1
+     - -0.1
+     - -119
+   * - gate of the load-gate sink ``M19``
+     - 1.6
+     - 1.4
+     - 2.4
+   * - the bench's 1 Tohm shunts
+     - 1.6
+     - 1.8
+     - 1.4
+   * - net
+     - 54.5
+     - 30.9
+     - -648
+
+Against about 6 pF (the hold and the two coupling capacitors) these move ``vbn`` in milliseconds
+at fast and in tens of milliseconds at tt. No hold can serve every off time, because the node ends
+at whatever level its leakages balance, so the fix is a DC path to the right level. In an AC run
+with ``vbn`` forced, the gain moves 0.033 dB per mV of ``vbn`` at tt, and an ideal source behind
+10 Mohm at the enabled level and 20 mV either side of it put the first enable 0.26, 0.60 and
+1.05 dB off at tt (0.22, 0.84 and 1.27 dB at slow). The error is least with ``vbn`` about 5 mV
+under the enabled level, where the rise of ``en`` kicks the input gates back up to it. A keeper
+must therefore sit within about 10 mV of the mirror's level over corners and mismatch.
+
+Candidates, each in short runs outside the project at the seven conditions:
+
+* A single 0.3 um by 0.13 um replica finger fed from vdd through 632 um of rppd tracked the
+  enabled level within -6.6 to +7.1 mV, but its threshold mismatch is about 20 mV sigma
+  (3.9 mV um over the square root of 0.039 um2). Not built.
+* A long diode (0.5 um by 1 um) matches well at little current and tracks ``M12`` at equal current
+  a square, but sits 215 mV under it. Not built.
+* Built: five 2 um by 0.13 um fingers of the replica in series with their gates at ``vbn``
+  (``M57`` to ``M61``). The stack keeps the short device's threshold, and the five draws average
+  to about 3.4 mV sigma. It is fed from vdd through 950 um of rppd (``R14``) and by two copies of
+  the always-on core current (``M63``, ``R15``), 2.5 uA at tt. Fed by rppd alone, the keeper
+  followed vdd faster than the LNA current does and sat 12 mV low at slow and 7 mV high at fast
+  for 4 mV low at tt. The flat share gives it the LNA current's supply slope.
+
+The keeper now sets ``vbn`` in every off time, so each enable starts from it. ``lna_settle``:
+0.08, 0.13 and 0.14 dB at tt, slow and fast (the first three enables after the long off state,
+and the third after power-up alike), ``vbn`` in the off state 529.4, 597.1 and 452.5 mV against
+535.3, 600.1 and 457.3 mV with ``en`` held high, the input gates within 0.09, 0.94 and 2.70 mV of
+their level 5 ns after the edge. Over mismatch (8 parts at tt, ``lna_settle`` with a row of 8
+samples in a scratch configuration outside the project, each sample drawing both copies of the
+bench) the long off copy's ``vbn`` sat 11.8 mV under to 1.9 mV over its enabled level (4.8 mV
+standard deviation), and the worst enable of each sample was 0.09 to 0.50 dB off, against 0.08 dB
+nominal. The cost is 2.5 uA always on: the off
+current at fast rose from 0.33 to 0.44 % of the LNA's on current, and the power at 1 Mb/s and tt
+from 51.14 to 54.04 uW (``power``, a single run at tt before the CI run).
+
+With the keeper, ``prbs`` at ff_wcs (``make crossed``) stopped with "timestep too small" 9.54 ns
+into its alignment run, and its main run at the same instant: the first bit's zero decision, where
+``oa`` and ``ob`` had fallen together in steps of 100 to 120 ps and the next step landed on the
+onset of regeneration, as in the entry on a slow latch decision, although the integrator
+difference was 0.2 mV against the 20 mV threshold. The other six conditions passed that instant
+unguarded. A zero is therefore not safe from the stop, and ``prbs`` now guards the decision of
+every bit, the alignment run those of its first two bits (its third bit, whose template is
+measured, and its pulsed bit keep the numerics of the bench's own runs). ``prbs`` then decoded 64
+of 64 at ff_wcs (one-level 55.76 mV) and ss_cold_hv (91.79 mV against 91.80 mV before, template
+centre 8.547 against 8.550 ns). ``link`` has no guard and is not run at the crossings.

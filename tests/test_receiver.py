@@ -227,3 +227,16 @@ def test_transient_without_windows_has_no_guard():
     text = receiver.transient(1e-6, ["v(q)"], "run.txt", windows=[(9e-9, 12e-9)])
     assert text.index("vguard") < text.index(".tran")
     assert len(guard_times(text)) == 1 + 31
+
+
+def test_decision_windows_in_every_bit():
+    windows = receiver.decision_windows([0, 1, 0], 100e-9, 9e-9, 3e-9, pulses_only=False)
+    assert windows == [pytest.approx((9e-9, 12e-9)), pytest.approx((109e-9, 112e-9)),
+                       pytest.approx((209e-9, 212e-9))]
+
+
+def test_alignment_guards_the_quiet_bits_before_the_measured_one():
+    windows = receiver.align_windows(4, 100e-9, (6e-9, 16e-9))
+    assert windows == [pytest.approx((6e-9, 16e-9)), pytest.approx((106e-9, 116e-9))]
+    times = guard_times(receiver.step_guard(receiver.align_windows()))
+    assert times[-1] < (receiver.ALIGN_BITS - 2) * receiver.BIT_PERIOD

@@ -28,7 +28,7 @@ def decision_run(setting, name, bits, select, aligned, vpp=stimulus.EMF_PP):
     difference at each decision."""
     tbit = receiver.BIT_PERIOD
     vectors = ["v(clk)", "v(q)", receiver.LCLK, receiver.INTP, receiver.INTN]
-    windows = receiver.decision_windows(bits, tbit, aligned["centre"] + aligned["width"] / 2)
+    windows = receiver.decision_windows(bits, tbit, aligned["centre"] + aligned["width"] / 2, pulses_only=False)
     body = receiver.frame(stimulus.differential_sources(bits, tbit, aligned["delay"], vpp), tbit, len(bits))
     body += select + receiver.transient(len(bits) * tbit, vectors, f"{name}.txt", windows=windows)
     _, seconds = spice.run(setting, name, spice.deck(setting, name, body))

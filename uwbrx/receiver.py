@@ -159,10 +159,11 @@ GUARD_GRID = 100e-12
 GUARD_SPAN = 3e-9
 
 
-def decision_windows(bits, tbit, template_end, span=GUARD_SPAN):
-    """Windows from the end of the template to span after it, in each bit that carries a pulse."""
+def decision_windows(bits, tbit, template_end, span=GUARD_SPAN, pulses_only=True):
+    """Windows from the end of the template to span after it, in each bit that carries a pulse, or in
+    every bit."""
     return [(index * tbit + template_end, index * tbit + template_end + span)
-            for index, bit in enumerate(bits) if bit]
+            for index, bit in enumerate(bits) if bit or not pulses_only]
 
 
 def step_guard(windows, grid=GUARD_GRID):
@@ -201,6 +202,17 @@ wrdata {data_file} {saves}
 # placed at a known time in the fourth, whose lobe delay through the LNA is measured
 ALIGN_BITS = 4
 PLACED = 8e-9
+
+# Guard the first quiet bits from the rise of clk to 16 ns, as the sequencing bench does: unguarded,
+# the zero decision of the first bit stopped with "timestep too small" at ff_wcs once the LNA bias was
+# held through the off state. The last quiet bit, whose template is measured, and the pulsed bit are
+# left as the bench's own runs have them, where the template itself is never guarded.
+ALIGN_GUARD = (6e-9, 16e-9)
+
+
+def align_windows(bits=ALIGN_BITS, tbit=BIT_PERIOD, span=ALIGN_GUARD):
+    """Guard windows of the alignment run, one in each quiet bit before the measured one."""
+    return [(index * tbit + span[0], index * tbit + span[1]) for index in range(bits - 2)]
 
 
 def template_centre(t, tmpl, vdd, start):
@@ -249,7 +261,7 @@ def bench_delay(setting, trtol=TRTOL):
     pattern = [0] * (ALIGN_BITS - 1) + [1]
     vectors = ["v(clk)", TMPL, LNAP, LNAN]
     body = frame(stimulus.differential_sources(pattern, BIT_PERIOD, PLACED), BIT_PERIOD, ALIGN_BITS)
-    body += fixed_select(ALIGNED_TAP) + transient(ALIGN_BITS * BIT_PERIOD, vectors, "align.txt", trtol)
+    body += fixed_select(ALIGNED_TAP) + transient(ALIGN_BITS * BIT_PERIOD, vectors, "align.txt", trtol, align_windows())
     _, seconds = spice.run(setting, "align", spice.deck(setting, "alignment", body))
     data = read_wrdata(setting.folder / "align.txt", ["time"] + vectors)
     quiet = (ALIGN_BITS - 2) * BIT_PERIOD

@@ -489,3 +489,63 @@ T {R12: same as R10, for M42} 1080 3950 0 0 0.2 0.2 {}
 T {M41: copy of M40 into the unit diode M43} 1920 3950 0 0 0.2 0.2 {}
 T {M42: copy of M40 into M47, which sets the gate of M46} 2340 3950 0 0 0.2 0.2 {}
 T {M56: 4 um / 2 um like M55, half the holdt inverter; M33 only has to open after M31, so it may be slower} 1080 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 6000 0 0 {name=R14 w=0.5u l=950u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 5970 0 0 {name=l491 lab=vdd}
+C {lab_pin.sym} 300 6030 0 0 {name=l492 lab=vbn}
+T {keeper feed, about 480 kohm, 1.4 uA at tt: the keeper current follows the LNA current over supply and passives} 240 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 6000 0 0 {name=M63 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 5970 0 0 {name=l493 lab=kleg}
+C {lab_pin.sym} 740 6030 0 0 {name=l494 lab=vbn}
+C {lab_pin.sym} 700 6000 0 0 {name=l495 lab=cgate}
+C {lab_pin.sym} 740 6000 0 0 {name=l496 lab=vdd}
+T {keeper feed, two core currents: a share that does not follow vdd, so the feed has the supply slope of the LNA current} 660 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1140 6000 0 0 {name=R15 w=0.5u l=64u model=rhigh body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 1140 5970 0 0 {name=l497 lab=vdd}
+C {lab_pin.sym} 1140 6030 0 0 {name=l498 lab=kleg}
+T {two of R10, so each half of M63 copies M40} 1080 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 6000 0 0 {name=M57 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5970 0 0 {name=l499 lab=vbn}
+C {lab_pin.sym} 1580 6030 0 0 {name=l500 lab=kst1}
+C {lab_pin.sym} 1540 6000 0 0 {name=l501 lab=vbn}
+C {lab_pin.sym} 1580 6000 0 0 {name=l502 lab=vss}
+T {keeper: five fingers of the replica M12 in series, gates at vbn, 2.5 uA at tt. Holds vbn and the input gates about 5 mV under the mirror level while en is low, whatever the off time, so the en edge kick lands on the settled level. The stack tracks M12 over corners and averages five VT draws, 3.4 mV sigma} 1500 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 6000 0 0 {name=M58 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 5970 0 0 {name=l503 lab=kst1}
+C {lab_pin.sym} 2000 6030 0 0 {name=l504 lab=kst2}
+C {lab_pin.sym} 1960 6000 0 0 {name=l505 lab=vbn}
+C {lab_pin.sym} 2000 6000 0 0 {name=l506 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 6000 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 5970 0 0 {name=l507 lab=kst2}
+C {lab_pin.sym} 2420 6030 0 0 {name=l508 lab=kst3}
+C {lab_pin.sym} 2380 6000 0 0 {name=l509 lab=vbn}
+C {lab_pin.sym} 2420 6000 0 0 {name=l510 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6300 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 6270 0 0 {name=l511 lab=kst3}
+C {lab_pin.sym} 320 6330 0 0 {name=l512 lab=kst4}
+C {lab_pin.sym} 280 6300 0 0 {name=l513 lab=vbn}
+C {lab_pin.sym} 320 6300 0 0 {name=l514 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 6300 0 0 {name=M61 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 6270 0 0 {name=l515 lab=kst4}
+C {lab_pin.sym} 740 6330 0 0 {name=l516 lab=vss}
+C {lab_pin.sym} 700 6300 0 0 {name=l517 lab=vbn}
+C {lab_pin.sym} 740 6300 0 0 {name=l518 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 6300 0 0 {name=C94 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1560 6270 0 0 {name=l523 lab=kst1}
+C {lab_pin.sym} 1560 6330 0 0 {name=l524 lab=vss}
+T {wire estimate, 1 fF} 1500 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 6300 0 0 {name=C95 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1980 6270 0 0 {name=l525 lab=kst2}
+C {lab_pin.sym} 1980 6330 0 0 {name=l526 lab=vss}
+T {wire estimate, 1 fF} 1920 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 6300 0 0 {name=C96 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 6270 0 0 {name=l527 lab=kst3}
+C {lab_pin.sym} 2400 6330 0 0 {name=l528 lab=vss}
+T {wire estimate, 1 fF} 2340 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 6600 0 0 {name=C97 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 6570 0 0 {name=l529 lab=kst4}
+C {lab_pin.sym} 300 6630 0 0 {name=l530 lab=vss}
+T {wire estimate, 1 fF} 240 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 6600 0 0 {name=C99 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1140 6570 0 0 {name=l533 lab=kleg}
+C {lab_pin.sym} 1140 6630 0 0 {name=l534 lab=vss}
+T {wire estimate, 2 fF} 1080 6650 0 0 0.2 0.2 {}

@@ -177,7 +177,7 @@ signoff sim signoff/uwb_rx.toml lna_ac --corner slow
 | cell | ports | function |
 |---|---|---|
 | `lna` | `rfp rfn outp outn vbn en vdd vss` | differential cascode with PMOS triode loads whose gate sits one PMOS VSG below the outputs, from diodes fed at 1/60 of the input current, so the gain is a ratio of transconductances; MIM input coupling; enable switching of the cascode, the diodes and their sink |
-| `lna_bias` | `en vbn vbmix vdd vss` | LNA mirror from one VGS across a resistor, steered between a dump and the `vbn` hold; `vbmix` from an always-on MOS-only reference and a replica of the discharge devices at their drain voltage |
+| `lna_bias` | `en vbn vbmix vdd vss` | LNA mirror from one VGS across a resistor, steered between a dump and the `vbn` hold, and an always-on keeper of stacked replica fingers that holds `vbn` while `en` is low; `vbmix` from an always-on MOS-only reference and a replica of the discharge devices at their drain voltage |
 | `mixint` | `inp inn tmpl rstb outp outn vbmix vdd vss` | clocked correlator: precharged integrating MIMs discharged through a weak-inversion pair gated by the template, with injection dummies and keepers; drawn (`layout/mixint.tcl`) |
 | `latch` | `inp inn thp thn lclk q qb valid vdd vss` | StrongARM with a signal pair and a threshold pair on mirror tails of their own, NOR set-reset output; drawn (`layout/latch.tcl`) |
 | `dline` | `in sel0 sel1 sel2 sel3 en out vdd vss` | 16 taps of two current-starved inverters, own mirror, NAND2/NAND4 16:1 mux |
@@ -203,10 +203,12 @@ ngspice lower it to 1), and each bench aligns its pulse with a run at that toler
 aligned tap); `make accurate` repeats `link` and `model` at 1 outside CI (`doc/failures.rst`,
 template timing of the whole-receiver runs). The select pins are driven through kit buffers that
 stand for the controller's output stage. At that tolerance a one within about a millivolt of the
-latch's trip point could stop a run with "timestep too small", so `prbs` puts a breakpoint every
-100 ps through the 3 ns after the template of each bit with a pulse (a bench source on a node of
-its own), which keeps every step of the decision under about 55 ps (`doc/failures.rst`, time step
-too small in a slow latch decision).
+latch's trip point could stop a run with "timestep too small", and so could the first zero at
+ff_wcs, so `prbs` puts a breakpoint every 100 ps through the 3 ns after the template of every bit
+(a bench source on a node of its own), which keeps every step of the decision under about 55 ps,
+and the alignment run does the same from the rise of `clk` to 16 ns into its first two bits
+(`doc/failures.rst`, time step too small in a slow latch decision, and LNA gain after a long off
+state).
 
 | bench | what it runs | figures |
 |---|---|---|
