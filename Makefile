@@ -141,9 +141,9 @@ amplitude: netlists cosim layout build/records/ber.csv
 build/records/ber.csv: uwbrx/records.py model/params_tt.txt model/uwb_rx_model.sv model/model_tb.sv
 	$(MAKE) ber
 
-# The link and the model bench at a truncation tolerance of 1, outside CI
+# The link at a truncation tolerance of 1, outside CI (the model bench runs at 1 in CI)
 accurate: netlists cosim layout flow
-	set -o pipefail; signoff sim accurate/uwb_rx_accurate.toml link_accurate model_accurate --corner tt,slow,fast -j $(JOBS) --out build/accurate | tee build/accurate.log
+	set -o pipefail; signoff sim accurate/uwb_rx_accurate.toml link_accurate --corner tt,slow,fast -j $(JOBS) --out build/accurate | tee build/accurate.log
 
 # Model parameters at tt for the controller bench and the long records, from the model bench's block runs
 model-params: netlists cosim layout flow

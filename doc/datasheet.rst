@@ -14,20 +14,20 @@ marked "schematic core" comes from a run with ``--schematic``. Figures marked "m
 real-number SystemVerilog model, whose parameters the ``model`` bench takes from transistor runs of
 the blocks at the same corner.
 
-Whole-receiver runs (``link``, ``prbs``, ``power``, ``sequencing`` and the ``model`` bench's timing and
-comparison runs) use ngspice's default truncation tolerance of 7 and a 1 ns step limit. Against a
-20 ps step limit that moves the template at tap 8 by about 36 ps and the integrator output at
-misaligned taps by up to 6 mV, at the aligned tap by 0.5 mV; each bench therefore aligns its pulse
-with a run at the same settings. ``prbs`` also puts a breakpoint every 100 ps through the 3 ns
+Whole-receiver runs (``link``, ``prbs``, ``power`` and ``sequencing``) use ngspice's default
+truncation tolerance of 7 and a 1 ns step limit. Against a 20 ps step limit that moves the template
+at tap 8 by about 36 ps and the integrator output at misaligned taps by up to 6 mV, at the aligned
+tap by 0.5 mV; each bench therefore aligns its pulse with a run at the same settings. The ``model``
+bench's timing and comparison runs use a tolerance of 1, because at 7 its timing run put the
+template at tap 15 102 ps apart on two revisions whose line and template generator were the same. ``prbs`` also puts a breakpoint every 100 ps through the 3 ns
 after the template of every bit, so that each decision is taken in steps of 55 ps or less
 (``doc/failures.rst``, time step too small in a slow latch decision), ``sequencing`` does the same
 from the rise of ``clk`` to 16 ns into each bit, and the alignment run in its first two bits.
 
 At a tolerance of 1 (``make accurate`` on 7907342, the revision before the LNA's load took its
 replica bias; not run again on this one) the link locked after 16 pulses at taps
-8, 8 and 7 at tt, slow and fast (tap error 0, 0 and 1, where the CI run reads 0 at every corner),
-decoded 16 of 16 payload bits at each, and ``model_agreement`` read 8.26, 9.80 and 9.14 % (7.01,
-8.57 and 11.65 % in the CI run); a ``link`` run took 1136 to 1192 CPU seconds there.
+8, 8 and 7 at tt, slow and fast (tap error 0, 0 and 1, where the CI run reads 0 at every corner)
+and decoded 16 of 16 payload bits at each; a ``link`` run took 1136 to 1192 CPU seconds there.
 
 Pins
 ----

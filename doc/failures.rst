@@ -1790,3 +1790,18 @@ every bit, the alignment run those of its first two bits (its third bit, whose t
 measured, and its pulsed bit keep the numerics of the bench's own runs). ``prbs`` then decoded 64
 of 64 at ff_wcs (one-level 55.76 mV) and ss_cold_hv (91.79 mV against 91.80 mV before, template
 centre 8.547 against 8.550 ns). ``link`` has no guard and is not run at the crossings.
+
+Model agreement at slow after the bias keeper
+---------------------------------------------
+
+The first CI run with the ``vbn`` keeper (cca019b) read ``model_agreement`` 23.52 % at slow against
+15 % (10.65 % before), with tt and fast unchanged (6.72 and 13.23 %). The transistor outputs at the
+misaligned taps had moved as if the pulse came about 60 ps later (tap 5 -12.0 against -2.3 mV, tap
+10 38.0 against 29.7 mV), and the model's tau from the timing run had gone from 274.2 to 281.0 ps.
+That run of the old and the new ``lna_bias`` side by side at slow (three bits, taps 0, 0 and 15)
+put tap 15's template 4987.4 and 5089.4 ps after ``clk`` at a truncation tolerance of 7, and
+4894.1 ps for both at 1: the keeper moved nothing in the line or the template generator, only the
+steps that trtol 7 takes along the slowly switching starved stages. The ``model`` bench now runs
+its timing, alignment and comparison runs at a tolerance of 1. On this circuit it read 4.70, 4.79
+and 8.00 % at tt, slow and fast in 163 to 181 CPU seconds (three runs sharing the machine), against
+101 to 130 at 7, so ``make accurate`` keeps only the ``link``.

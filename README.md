@@ -36,7 +36,7 @@ netlist ("extracted core"); the LNA, its bias, the delay line, the template gene
 sequencer are schematics with estimated wire loads. The controller runs in Verilator through
 d_cosim where it takes part, and in Verilator around the model in its own bench. Whole-receiver
 runs use ngspice's default truncation tolerance, with the step guarded through the decisions of
-`prbs` and `sequencing` (see Benches). Later commits change only the documents and the texts of
+`prbs` and `sequencing`, and the `model` bench a tolerance of 1 (see Benches). Later commits change only the documents and the texts of
 `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench | view | status |
@@ -129,9 +129,9 @@ table into `doc/datasheet.rst` (`JOBS=N` sets the cores). `make ber` and
 `make ranging` run the long records on the model (bit errors against amplitude over 10,000-bit
 records, and the ranging error of a scaled tap delay with the controller in the loop), and
 `make model-params` rewrites `model/params_tt.txt` from the `model` bench at tt. `make accurate`
-repeats `link` and `model` at a truncation tolerance of 1 at tt, slow and fast (about 19 CPU minutes
-a `link` run; its results, from the revision before the LNA's load took its replica bias, are in
-the datasheet's views). `make noise-contributors`
+repeats `link` at a truncation tolerance of 1 at tt, slow and fast (about 19 CPU minutes a run; its
+results, from the revision before the LNA's load took its replica bias, are in the datasheet's
+views). `make noise-contributors`
 runs the `noise` bench at tt and writes the LNA's largest noise sources at 400 MHz into the
 datasheet. `make plots` and
 `make layout-plots` redraw the datasheet's pictures, and `make datasheet-tables RUN="..."` writes the
@@ -196,12 +196,14 @@ Whole-receiver benches are Python command benches, because each first sets the b
 short run at its corner (the template centre of tap 8 in a quiet bit, then the lag of the LNA's one
 lobe behind a pulse in the next), so that the one lobe peaks at the centre of tap 8's template. The
 first bit holds `en` high for 94 ns, past the slowest cold wake-up of the LNA bias, and the
-controller is held in reset for two bits. Every whole-receiver run uses ngspice's default
-truncation tolerance, `trtol` 7, the link's too (`set xtrtol=7`, as its XSPICE bridges would have
-ngspice lower it to 1), and each bench aligns its pulse with a run at that tolerance. Against a
-20 ps step limit, 7 moves the integrator output at misaligned taps by up to 6 mV (0.5 mV at the
-aligned tap); `make accurate` repeats `link` and `model` at 1 outside CI (`doc/failures.rst`,
-template timing of the whole-receiver runs). The select pins are driven through kit buffers that
+controller is held in reset for two bits. Every whole-receiver run but the `model` bench's uses
+ngspice's default truncation tolerance, `trtol` 7, the link's too (`set xtrtol=7`, as its XSPICE
+bridges would have ngspice lower it to 1), and each bench aligns its pulse with a run at its own
+tolerance. Against a 20 ps step limit, 7 moves the integrator output at misaligned taps by up to
+6 mV (0.5 mV at the aligned tap), and it moved the template at tap 15 of the `model` bench's timing
+run at slow by 102 ps after a change elsewhere in the circuit, so that bench runs at 1; `make
+accurate` repeats `link` at 1 outside CI (`doc/failures.rst`, template timing of the whole-receiver
+runs, and LNA gain after a long off state). The select pins are driven through kit buffers that
 stand for the controller's output stage. At that tolerance a one within about a millivolt of the
 latch's trip point could stop a run with "timestep too small", and so could the first zero at
 ff_wcs, so `prbs` puts a breakpoint every 100 ps through the 3 ns after the template of every bit
