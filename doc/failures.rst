@@ -1778,7 +1778,7 @@ bench) the long off copy's ``vbn`` sat 11.8 mV under to 1.9 mV over its enabled 
 standard deviation), and the worst enable of each sample was 0.09 to 0.50 dB off, against 0.08 dB
 nominal. The cost is 2.5 uA always on: the off
 current at fast rose from 0.33 to 0.44 % of the LNA's on current, and the power at 1 Mb/s and tt
-from 51.14 to 54.04 uW (``power``, a single run at tt before the CI run).
+from 51.14 to 54.04 uW (``off`` and ``power`` in the CI run of 93242fe).
 
 With the keeper, ``prbs`` at ff_wcs (``make crossed``) stopped with "timestep too small" 9.54 ns
 into its alignment run, and its main run at the same instant: the first bit's zero decision, where

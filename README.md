@@ -21,13 +21,9 @@ Circuits, April 2006, Sections IV-A to IV-C.
 ## Results
 
 Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME and a copy of the shared folder beside it, 2026-12-22, of commit 507a00f: exit 0 after 713 s
-on 8 cores and 67.8 CPU minutes in all, within the 30 minutes and 180 CPU minutes that CI aims at;
-short block runs shared the machine with it, and the run before, of d6183de, took 572 s and 65.5 CPU
-minutes). The CI runs of 33f47ff, which also took the model's tt parameters from that run, and of b9ac76d,
-whose noise bench checks an rppd of the gate-bias resistors' present size, gave the same figures
-and both `SIGNOFF PASS` verdicts in 606 and 617 s and 68.7 and 69.4 CPU minutes.
-It ran the flow, the tests (295 passed) and `signoff run` on `signoff/core.toml` and
+HOME and a copy of the shared folder beside it, 2026-12-22, of commit 93242fe: exit 0 after 749 s
+on 8 cores and 86.8 CPU minutes in all, within the 30 minutes and 180 CPU minutes that CI aims at).
+It ran the flow, the tests (297 passed) and `signoff run` on `signoff/core.toml` and
 `signoff/uwb_rx.toml`, and both verdicts were `SIGNOFF PASS`: `core` with DRC, LVS, extraction,
 `core_trip` and its two planted faults, and `uwb_rx` with every row of the specification, the
 project's own rows and its three planted faults. The correlator `mixint` and the latch `latch` are
@@ -36,8 +32,8 @@ netlist ("extracted core"); the LNA, its bias, the delay line, the template gene
 sequencer are schematics with estimated wire loads. The controller runs in Verilator through
 d_cosim where it takes part, and in Verilator around the model in its own bench. Whole-receiver
 runs use ngspice's default truncation tolerance, with the step guarded through the decisions of
-`prbs` and `sequencing`, and the `model` bench a tolerance of 1 (see Benches). Later commits change only the documents and the texts of
-`signoff/pending`.
+`prbs` and `sequencing`, and the `model` bench a tolerance of 1 (see Benches). Later commits change
+only the documents and the texts of `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench | view | status |
 |---|---|---|---|---|---|---|---|
@@ -45,12 +41,12 @@ runs use ngspice's default truncation tolerance, with the step guarded through t
 | `lock_pulses` | 32 pulses or fewer | 16 | 16 | 17 | `link` | extracted core | met |
 | `lock_tap_error` | 1 tap or less | 0 | 0 | 0 | `link` | extracted core | met |
 | `link_tt`, `link` | 16 of 16 payload bits | 16 | 16 | 16 | `link` | extracted core | met |
-| `lna_gain` | 14 dB or more | 20.06 dB | 19.87 dB | 20.22 dB | `lna_ac` | extracted core | met |
-| `lna_settle` | 1 dB or less | 0.09 dB | 0.06 dB | 0.05 dB | `lna_settle` | extracted correlator | met |
-| `off_current` | 1 % or less, fast | | | 0.33 % | `off` | extracted core | met |
-| `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.65 mV | | | `offset` | extracted core | met |
-| `power_1mbps` | 120 uW or less, tt | 51.14 uW | | | `power` | extracted core | met |
-| `model_agreement` | 15 % or less | 6.78 % | 10.65 % | 13.42 % | `model` | model against extracted core | met |
+| `lna_gain` | 14 dB or more | 20.05 dB | 19.86 dB | 20.21 dB | `lna_ac` | extracted core | met |
+| `lna_settle` | 1 dB or less | 0.08 dB | 0.13 dB | 0.14 dB | `lna_settle` | extracted correlator | met |
+| `off_current` | 1 % or less, fast | | | 0.44 % | `off` | extracted core | met |
+| `offset_sigma` | 6 mV or less, 30 seeds, tt | 4.60 mV | | | `offset` | extracted core | met |
+| `power_1mbps` | 120 uW or less, tt | 54.04 uW | | | `power` | extracted core | met |
+| `model_agreement` | 15 % or less | 4.70 % | 4.79 % | 8.00 % | `model` | model against extracted core | met |
 | `logic_bench` | 0 failures | 0 of 116 cases | | | `rtl` | model and RTL, Verilator | met |
 | `logic_reset` | 0 unknown outputs | 0 | | | `reset` | RTL, Icarus | met |
 | `flow_route` | 0 violations | 0 | | | `flow` | routed controller | met |
@@ -58,18 +54,19 @@ runs use ngspice's default truncation tolerance, with the step guarded through t
 | `flow_hold` | 0 ns or more, slow and fast | 0.181 ns | | | `flow` | routed controller | met |
 | `tap_delay` (stretch) | 144 to 176 ps, tt | 167 ps | | | `taps` | schematic | met |
 | `tap_delay_spread` (stretch) | 120 to 200 ps | 167 ps | 266 ps | 117 ps | `taps` | schematic | missed at slow and fast |
-| `discharge_rate` (own) | 28.84 to 40.24 mV/ns | 33.48 | 33.09 | 35.13 | `mixint` | extracted core | met |
-| `discharge_gate_step` (own) | 5 mV or less | 1.42 mV | 1.37 mV | 1.69 mV | `mixint` | extracted core | met |
-| `one_level` (own) | 40 mV or more | 68.17 mV | 71.86 mV | 56.67 mV | `prbs` | extracted core | met |
-| `zero_level` (own) | 6 mV or less | -0.06 mV | -0.07 mV | -0.05 mV | `prbs` | extracted core | met |
-| `lna_gain_window` (own) | 18.75 to 21.75 dB at 400 MHz | 20.25 dB | 20.10 dB | 20.38 dB | `lna_ac` | extracted core | met |
+| `discharge_rate` (own) | 28.84 to 40.24 mV/ns | 33.86 | 33.07 | 35.31 | `mixint` | extracted core | met |
+| `discharge_gate_step` (own) | 5 mV or less | 1.25 mV | 1.42 mV | 1.52 mV | `mixint` | extracted core | met |
+| `one_level` (own) | 40 mV or more | 68.12 mV | 72.63 mV | 57.11 mV | `prbs` | extracted core | met |
+| `zero_level` (own) | 6 mV or less | -0.06 mV | -0.06 mV | -0.05 mV | `prbs` | extracted core | met |
+| `lna_gain_window` (own) | 18.75 to 21.75 dB at 400 MHz | 20.24 dB | 20.10 dB | 20.38 dB | `lna_ac` | extracted core | met |
+| `lna_settle_long_off` (own) | 1 dB or less | 0.08 dB | 0.13 dB | 0.14 dB | `lna_settle` | extracted correlator | met |
 | `sequencing` (own) | 0 early strobes, tt and slow | 0 | 0 | | `sequencing` | extracted core | met |
 | `latch_threshold` (own) | 17 to 23 mV | 19.15 mV | 18.95 mV | 19.15 mV | `latch` | extracted | met |
 | `latch_threshold_low` (own) | 17 to 23 mV | 18.46 mV | 18.88 mV | 17.79 mV | `latch` | extracted | met |
 | `template_width` (own) | 0.8 to 1.4 ns | 1.00 ns | 1.38 ns | 0.86 ns | `tmplgen` | schematic, extracted latch as load | met |
 | `strobe_order` (own) | 0 strobes | 0 | 0 | 0 | `seq_check` | schematic, extracted latch as load | met |
 | `bias_startup` (own) | 0 failed starts | 0 | 0 | 0 | `startup` | schematic | met |
-| `noise_figure` (own) | 6.5 dB or less at 400 MHz, tt, an estimate | 5.81 dB | | | `noise` | extracted core | met |
+| `noise_figure` (own) | 6.5 dB or less at 400 MHz, tt, an estimate | 5.82 dB | | | `noise` | extracted core | met |
 | `loop_stability` (own) | 45 degrees or more | 82.76 deg | 82.04 deg | 82.99 deg | `stability` | schematic bias and LNA, extracted correlator | met |
 | `core_trip` (own, `core`) | 17 to 23 mV | 19.15 mV | 18.95 mV | 19.15 mV | `latch` | extracted | met |
 
@@ -81,17 +78,19 @@ whole-receiver run of the extracted core. The `lna_gain_window` and `discharge_r
 1.5 dB about and -14 % to +20 % of the tt design values, 20.25 dB and 33.53 mV/ns, from the runs that
 set them.
 
-Budgets of the plan, from the same run: the one-level at tap 8 is 68.2, 71.9 and 56.7 mV at tt,
+Budgets of the plan, from the same run: the one-level at tap 8 is 68.1, 72.6 and 57.1 mV at tt,
 slow and fast (`prbs`; budget 70 mV at tt, missed, and 40 mV elsewhere); the drawn latch kicks 233,
 195 and 248 mV (budget 100 mV, missed) and decides 1 mV in 1.27, 2.10 and 0.94 ns (budget 2 ns,
-missed at slow); power is 51.14 uW against the plan's 50 uW (LNA 33.0, biases 12.0, the rest
-6.2 uW, the select buffers included); the controller locks after 16 or 17 pulses on transistors and
-after 21 at worst from any starting tap on the model (budget 26). The long runs took 373 to 397
-(`prbs`) and 307 to 313 (`link`) CPU seconds, within the budget of 12 minutes, and the `model` bench
-101 to 115, one thread each with eight runs sharing the machine. The LNA's gain at the seven
-conditions, the one-levels at the crossings, the model's long records (bit errors against
-amplitude, the ranging error of a tap sweep), the mismatch run and the amplitude runs of the
-receiver, all outside CI, are in the [datasheet](doc/datasheet.rst).
+missed at slow); power is 54.04 uW against the plan's 50 uW (LNA 32.9, biases 15.0, of which the
+`vbn` keeper is about 3.0, the rest 6.2 uW, the select buffers included), and the off current at
+fast 0.44 % of the LNA's on current (budget 0.5 %); the controller locks after 16 or 17 pulses on
+transistors and after 21 at worst from any starting tap on the model (budget 26). The long runs
+took 459 to 480 (`prbs`) and 352 to 379 (`link`) CPU seconds, within the budget of 12 minutes, and
+the `model` bench 174 to 202 at its tolerance of 1, one thread each with eight runs sharing the
+machine. The LNA's gain and settling at the seven conditions, the one-levels at the crossings, the
+model's long records (bit errors against amplitude, the ranging error of a tap sweep), the mismatch
+run and the amplitude runs of the receiver, all outside CI, are in the
+[datasheet](doc/datasheet.rst), each with the revision it ran on.
 
 ## Getting started
 
