@@ -502,72 +502,73 @@ time.
      - common-mode drop (mV)
    * - tt
      - extracted core
-     - 30.07
-     - 34.23
-     - 3.58
-     - 36.2
+     - 33.86
+     - 34.01
+     - -1.25
+     - 37.6
    * - slow
      - extracted core
-     - 25.97
-     - 33.76
-     - -1.39
-     - 33.6
+     - 33.07
+     - 33.87
+     - -1.42
+     - 38.9
    * - fast
      - extracted core
-     - 32.68
-     - 36.67
-     - 4.79
-     - 38.3
+     - 35.31
+     - 36.21
+     - -1.52
+     - 38.4
    * - tt
      - schematic core
-     - 35.36
-     - 38.11
-     - 2.94
-     - 39.2
+     - 37.52
+     - 37.90
+     - -0.98
+     - 41.6
    * - slow
      - schematic core
-     - 30.93
-     - 37.15
-     - -2.45
-     - 37.0
+     - 36.52
+     - 37.26
+     - -0.81
+     - 43.0
    * - fast
      - schematic core
-     - 38.66
-     - 41.23
-     - 4.16
-     - 40.9
+     - 39.60
+     - 40.62
+     - -1.23
+     - 42.0
    * - ss_cold_hv
      - schematic core
-     - 33.73
+     - 37.98
      - 38.39
-     - -1.01
-     - 37.8
+     - -0.80
+     - 42.4
    * - ff_hot_lv
      - schematic core
-     - 36.21
-     - 38.48
-     - 1.89
-     - 39.0
+     - 37.32
+     - 38.51
+     - -1.79
+     - 40.4
    * - ss_bcs
      - schematic core
-     - 42.16
-     - 41.21
-     - 5.94
-     - 49.0
+     - 41.49
+     - 41.66
+     - 0.17
+     - 49.5
    * - ff_wcs
      - schematic core
-     - 36.33
-     - 35.64
-     - 9.24
-     - 38.3
+     - 33.48
+     - 35.12
+     - -3.88
+     - 35.6
 
-The window of the ``discharge_rate`` row is -14 % to +20 % of tt in the view that CI runs (25.86 to
-36.08 mV/ns on the extracted core); the schematic core holds -12.5 % to +19.2 % of its own tt over
-all seven corners. The drawn correlator is slower than its schematic by 15 % at tt inside tap 0's template and by
-10 % settled, from the wiring on the integrating nodes. Figures of the schematic core come from
-``signoff sim ... mixint --schematic`` runs of this revision; those of the extracted core from
-``signoff sim signoff/uwb_rx.toml mixint``. The gate step misses its 5 mV budget at ss_bcs and ff_wcs (``signoff/pending``).
-The crossed-corner values on the extracted core are in the crossed-corner table below.
+The window of the ``discharge_rate`` row is -14 % to +20 % of its 33.53 mV/ns tt design value in the
+view that CI runs (28.84 to 40.24 mV/ns on the extracted core); the schematic core holds -10.8 % to
++10.6 % of its own tt over all seven conditions. The drawn correlator is slower than its schematic
+by 10 % at tt inside tap 0's template and settled, from the wiring on the integrating nodes. The
+extracted rows are from the CI run of 93242fe, and the schematic rows from ``signoff sim
+crossed/uwb_rx_crossed.toml mixint --schematic`` on the same revision. The gate step is within its
+5 mV budget at every condition, at most 3.88 mV (ff_wcs) on the schematic core and 4.71 mV (ff_wcs)
+on the extracted core, whose crossed-corner values are in the crossed-corner table below.
 
 Each integrating node carries 180 fF at tt on the schematic core (a one-off AC deck at 100 MHz
 with the precharge off and ``lclk`` low, no wiring, run by hand and not kept in the project): 151 fF from the correlator, of which the MIM is about

@@ -1772,13 +1772,20 @@ The keeper now sets ``vbn`` in every off time, so each enable starts from it. ``
 0.08, 0.13 and 0.14 dB at tt, slow and fast (the first three enables after the long off state,
 and the third after power-up alike), ``vbn`` in the off state 529.4, 597.1 and 452.5 mV against
 535.3, 600.1 and 457.3 mV with ``en`` held high, the input gates within 0.09, 0.94 and 2.70 mV of
-their level 5 ns after the edge. Over mismatch (8 parts at tt, ``lna_settle`` with a row of 8
-samples in a scratch configuration outside the project, each sample drawing both copies of the
-bench) the long off copy's ``vbn`` sat 11.8 mV under to 1.9 mV over its enabled level (4.8 mV
-standard deviation), and the worst enable of each sample was 0.09 to 0.50 dB off, against 0.08 dB
-nominal. The cost is 2.5 uA always on: the off
-current at fast rose from 0.33 to 0.44 % of the LNA's on current, and the power at 1 Mb/s and tt
-from 51.14 to 54.04 uW (``off`` and ``power`` in the CI run of 93242fe).
+their level 5 ns after the edge.
+
+The bench's first cut judged the long off copy against a third copy with ``en`` held high. Over
+mismatch each copy draws its own devices, so that compared two parts and read 0.30 to 0.85 dB
+where a part against itself reads 0.09 to 0.34 dB. Each copy is now judged against itself: the
+long off copy ends with a 160 ns enable, whose amplitude 120 ns in matched the third copy's within
+0.003 mV at tt, slow and fast before that copy was removed.
+
+Over mismatch (8 parts at tt, ``lna_settle`` with a row of 8 samples in a scratch configuration
+outside the project, each sample drawing both copies of the bench) the long off copy's ``vbn`` sat
+11.8 mV under to 1.9 mV over its enabled level (4.8 mV standard deviation), and the worst enable of
+each sample was 0.09 to 0.50 dB off, against 0.08 dB nominal. The cost is 2.5 uA always on: the
+off current at fast rose from 0.33 to 0.44 % of the LNA's on current, and the power at 1 Mb/s and
+tt from 51.14 to 54.04 uW (``off`` and ``power`` in the CI run of 93242fe).
 
 With the keeper, ``prbs`` at ff_wcs (``make crossed``) stopped with "timestep too small" 9.54 ns
 into its alignment run, and its main run at the same instant: the first bit's zero decision, where

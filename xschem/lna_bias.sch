@@ -514,21 +514,25 @@ C {lab_pin.sym} 2000 5970 0 0 {name=l503 lab=kst1}
 C {lab_pin.sym} 2000 6030 0 0 {name=l504 lab=kst2}
 C {lab_pin.sym} 1960 6000 0 0 {name=l505 lab=vbn}
 C {lab_pin.sym} 2000 6000 0 0 {name=l506 lab=vss}
+T {keeper finger, a replica finger like M57} 1920 6050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 6000 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 5970 0 0 {name=l507 lab=kst2}
 C {lab_pin.sym} 2420 6030 0 0 {name=l508 lab=kst3}
 C {lab_pin.sym} 2380 6000 0 0 {name=l509 lab=vbn}
 C {lab_pin.sym} 2420 6000 0 0 {name=l510 lab=vss}
+T {keeper finger, a replica finger like M57} 2340 6050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 6300 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 6270 0 0 {name=l511 lab=kst3}
 C {lab_pin.sym} 320 6330 0 0 {name=l512 lab=kst4}
 C {lab_pin.sym} 280 6300 0 0 {name=l513 lab=vbn}
 C {lab_pin.sym} 320 6300 0 0 {name=l514 lab=vss}
+T {keeper finger, a replica finger like M57} 240 6350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 6300 0 0 {name=M61 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 6270 0 0 {name=l515 lab=kst4}
 C {lab_pin.sym} 740 6330 0 0 {name=l516 lab=vss}
 C {lab_pin.sym} 700 6300 0 0 {name=l517 lab=vbn}
 C {lab_pin.sym} 740 6300 0 0 {name=l518 lab=vss}
+T {keeper finger at the foot, a replica finger like M57} 660 6350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 6300 0 0 {name=C94 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1560 6270 0 0 {name=l523 lab=kst1}
 C {lab_pin.sym} 1560 6330 0 0 {name=l524 lab=vss}
@@ -545,7 +549,7 @@ C {sg13g2_pr/cap_cpara.sym} 300 6600 0 0 {name=C97 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 300 6570 0 0 {name=l529 lab=kst4}
 C {lab_pin.sym} 300 6630 0 0 {name=l530 lab=vss}
 T {wire estimate, 1 fF} 240 6650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 6600 0 0 {name=C99 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1140 6600 0 0 {name=C98 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1140 6570 0 0 {name=l533 lab=kleg}
 C {lab_pin.sym} 1140 6630 0 0 {name=l534 lab=vss}
 T {wire estimate, 2 fF} 1080 6650 0 0 0.2 0.2 {}

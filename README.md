@@ -230,7 +230,7 @@ state).
 | `sequencing` | taps 0, 8 and 15, three bits each | `early_lclk` |
 | `lna_ac` | LNA loaded by `mixint`, source network | `gain_min_db`, headroom of input and cascode devices |
 | `noise` | `.noise` of the LNA loaded as in `lna_ac`, through the source network, on its steady bias point (an estimate, as ngspice has no periodic noise analysis), and an rppd and an rhigh alone held to 4kT Re(Z) | `nf_400_db`, `nf_max_db` and where it lies, noise and gain from the EMF at 400 MHz, the resistors' noise ratios |
-| `lna_settle` | three copies of the LNA, its bias and the correlator: from power-up, the third enable after a 1 us off time; from a long off state (the operating point with `en` low), the first three enables at 1 Mb/s, each over every cycle from 5 ns to the fall of `en`; and `en` held high, the reference of the second; the integrators are held in precharge, so no latch loads them | `gain_error_db` (the worst of all), `duty_error_db`, `long_off_error_db`, `first_error_db` to `third_error_db`, `wake_cold_ns`, `gate_step_mv`, `vbn_off_mv` |
+| `lna_settle` | two copies of the LNA, its bias and the correlator: from power-up, the third enable after a 1 us off time; from a long off state (the operating point with `en` low), the first three enables at 1 Mb/s, each over every cycle from 5 ns to the fall of `en`, against the same copy 120 ns into a final long enable; the integrators are held in precharge, so no latch loads them | `gain_error_db` (the worst of all), `duty_error_db`, `long_off_error_db`, `first_error_db` to `third_error_db`, `wake_cold_ns`, `gate_step_mv`, `vbn_off_mv` |
 | `taps` | delay line, all 16 taps | `delay_ps`, `tap0_ps`, `clear_ps` |
 | `latch`, `tmplgen`, `seq_check` | block checks | trip point, kick, decision time, template width, strobe order |
 | `latch_contrib` (outside CI) | each latch device's VT shifted by its mismatch sigma | offset contributor table (`make contrib`) |
