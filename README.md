@@ -23,8 +23,9 @@ Circuits, April 2006, Sections IV-A to IV-C.
 Every figure below comes from the CI run of this revision (`.ci/run` on a clean clone with an empty
 HOME and a copy of the shared folder beside it, 2026-12-22, of commit 93242fe: exit 0 after 749 s
 on 8 cores and 86.8 CPU minutes in all, within the 30 minutes and 180 CPU minutes that CI aims at).
-The CI run of 3e4d347, which changed only the documents, gave the same figures and both `SIGNOFF
-PASS` verdicts in 690 s and 79.0 CPU minutes.
+The CI runs of 3e4d347, which changed only the documents, and of 24543ed, which also gave the
+keeper's fingers their comments in `lna_bias.sch` and renamed one wire estimate, gave the same
+figures and both `SIGNOFF PASS` verdicts in 690 and 645 s and 79.0 and 73.8 CPU minutes.
 It ran the flow, the tests (297 passed) and `signoff run` on `signoff/core.toml` and
 `signoff/uwb_rx.toml`, and both verdicts were `SIGNOFF PASS`: `core` with DRC, LVS, extraction,
 `core_trip` and its two planted faults, and `uwb_rx` with every row of the specification, the
